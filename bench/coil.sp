@@ -27,6 +27,19 @@ end
 echo "q_2g5 = $&q_2g5"
 echo "l_nh = $&l_nh"
 echo "rp_ohm = $&rp_ohm"
+
+* self-resonance, where the port stops looking inductive
+ac lin 601 1g 31g
+let zwide = imag(v(a) - v(b))
+let srf_hz = 0
+meas ac srf_hz when zwide=0 fall=1
+if srf_hz > 0
+  let srf_ghz = srf_hz / 1e9
+  echo "srf_ghz = $&srf_ghz"
+else
+  echo "error: no self-resonance below 31 GHz"
+  quit 1
+end
 quit
 .endc
 .end

@@ -1,20 +1,26 @@
 import math
+import os
 import re
 import subprocess
 import sys
 from dataclasses import replace
 from pathlib import Path
 
-import numpy as np
-import pytest
-from scipy import integrate
+# one BLAS thread for the crowding solves, set before numpy loads
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from himmel.coil import equations as eq
-from himmel.coil.geometry import Geometry, validate
-from himmel.coil.model import (FREQUENCY, PiModel, inductance, inductance_pairwise, pi_model,
-                               wheeler)
-from himmel.coil.netlist import read_geometry
-from himmel.coil.process import MU_0
+import numpy as np  # noqa: E402
+import pytest  # noqa: E402
+from scipy import integrate  # noqa: E402
+
+from himmel.coil import equations as eq  # noqa: E402
+from himmel.coil.geometry import Geometry, path, validate  # noqa: E402
+from himmel.coil.model import (FREQUENCY, PiModel, coil_ladder, end_share_of,  # noqa: E402
+                               inductance, inductance_pairwise,
+                               ladder_impedance, pi_model, series_impedance, sheet_resistances,
+                               via_resistance, wheeler)
+from himmel.coil.netlist import read_geometry  # noqa: E402
+from himmel.coil.process import MET3, MET4, MET5, MU_0  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -51,8 +57,22 @@ def test_skin_resistance_tends_to_dc_for_thin_metal():
     thin = eq.skin_resistance(ALUMINIUM_RESISTIVITY, 10e-6, 1e-3, 0.05e-6, 1e9)
     dc = ALUMINIUM_RESISTIVITY * 1e-3 / (10e-6 * 0.05e-6)
     assert thin == pytest.approx(dc, rel=0.02)
-    thick = eq.skin_resistance(ALUMINIUM_RESISTIVITY, 10e-6, 1e-3, 20e-6, 1e9)
-    assert thick == pytest.approx(ALUMINIUM_RESISTIVITY * 1e-3 / (10e-6 * 2.59e-6), rel=0.02)
+    # a thick strip carries its current in one skin depth under each face
+    thick = eq.skin_resistance(ALUMINIUM_RESISTIVITY, 10e-6, 1e-3, 40e-6, 1e9)
+    assert thick == pytest.approx(ALUMINIUM_RESISTIVITY * 1e-3 / (10e-6 * 2 * 2.59e-6), rel=0.02)
+
+
+def test_skin_factor_of_thin_metal_follows_its_series():
+    # Re[x coth x] = 1 + (t / delta)^4 / 180 + ... for x = (1 + j) t / (2 delta)
+    depth = eq.skin_depth(ALUMINIUM_RESISTIVITY, 2.5e9)
+    for ratio in (0.3, 0.5, 0.66):
+        factor = eq.skin_factor(ratio * depth, ALUMINIUM_RESISTIVITY, 2.5e9)
+        assert factor - 1 == pytest.approx(ratio ** 4 / 180, rel=2e-3)
+
+
+def test_met5_at_2g5_is_within_a_permille_of_dc():
+    factor = eq.skin_factor(MET5.thickness, MET5.resistivity, 2.5e9)
+    assert 1.0 < factor < 1.002
 
 
 # Palmer's fringing
@@ -133,6 +153,108 @@ def test_shunt_capacitance_raises_the_effective_inductance():
     assert loaded.effective_inductance() == pytest.approx(expected, rel=0.01)
 
 
+def test_uniform_line_presents_a_twelfth_of_its_capacitance():
+    # linear voltage from +V/2 to -V/2: each end carries C/6, the port C/12
+    sections = 400
+    profile = np.linspace(0.0, 1.0, sections + 1)
+    share = end_share_of(np.full(sections, 1.0), profile)
+    assert share == pytest.approx(1 / 6, rel=1e-4)
+    inductance_total, capacitance = 2e-9, 0.6e-12
+    model = PiModel(inductance_total, 0.0, 0.0, capacitance, None, None, share)
+    assert model.port_capacitance == pytest.approx(capacitance / 12, rel=1e-4)
+
+    # the same line as a ladder against Zd = 2 j Z0 tan(theta / 2), midpoint grounded by symmetry
+    frequency = 3e9
+    omega = 2 * math.pi * frequency
+    theta = omega * math.sqrt(inductance_total * capacitance)
+    impedance = math.sqrt(inductance_total / capacitance)
+    piece = capacitance / sections
+
+    def shunts(w):
+        nodes = np.full(sections + 1, 1j * w * piece)
+        nodes[[0, -1]] /= 2
+        return nodes
+
+    ladder = ladder_impedance(np.eye(sections) * inductance_total / sections, np.zeros(sections), shunts, [],
+                              frequency)
+    closed = 2j * impedance * math.tan(theta / 2)
+    assert ladder.imag == pytest.approx(closed.imag, rel=1e-3)
+    # a twelfth, not the quarter of a pi with half the line at each end
+    assert model.impedance(frequency).imag == pytest.approx(closed.imag, rel=2e-3)
+    quarter = PiModel(inductance_total, 0.0, 0.0, capacitance, None, None, 0.5)
+    assert quarter.impedance(frequency).imag > 1.03 * closed.imag
+
+
+LADDER_CASES = [
+    Geometry(2, 22e-6, 1.6e-6, 230e-6, "met4_met5", True),
+    Geometry(3, 8e-6, 2e-6, 200e-6, "met5", False),
+    Geometry(4, 6e-6, 1.6e-6, 100e-6, "met4_met5", True),
+]
+
+
+@pytest.mark.parametrize("geometry", LADDER_CASES, ids=["2 turns", "3 turns bare", "4 turns"])
+def test_pi_model_matches_a_ladder_of_its_segments(geometry):
+    model = pi_model(geometry)
+    frequencies = np.linspace(1e9, 4e9, 7)
+    ladder = coil_ladder(geometry, frequencies)
+    for frequency, reference in zip(frequencies, ladder):
+        z = model.impedance(frequency)
+        assert z.imag == pytest.approx(reference.imag, rel=0.05)
+        assert z.imag / z.real == pytest.approx(reference.imag / reference.real, rel=0.10)
+
+
+def test_chosen_coil_matches_its_ladder():
+    geometry = read_geometry(DESIGN_GEOMETRY)
+    model = pi_model(geometry)
+    frequencies = np.linspace(1e9, 4e9, 7)
+    for frequency, reference in zip(frequencies, coil_ladder(geometry, frequencies)):
+        z = model.impedance(frequency)
+        assert z.imag == pytest.approx(reference.imag, rel=0.05)
+        assert z.imag / z.real == pytest.approx(reference.imag / reference.real, rel=0.10)
+
+
+# resistance
+
+def test_single_turn_at_low_frequency_is_its_strip_resistance():
+    geometry = Geometry(1, 10e-6, 2e-6, 300e-6, "met5", True)
+    side = geometry.side_length(1)
+    x_lead = 0.5 * (geometry.lead_gap + geometry.width)
+    length = 7 * side + 2 * (0.5 * side - x_lead) + 2 * (geometry.lead_length + 0.5 * geometry.width)
+    low = series_impedance(geometry, 1e6)
+    assert low.real == pytest.approx(MET5.sheet_resistance * length / geometry.width, rel=0.01)
+    assert low.imag / (2 * math.pi * 1e6) == pytest.approx(inductance(geometry), rel=0.01)
+
+
+def test_crowding_raises_r_and_lowers_l_of_a_wide_coil():
+    geometry = LADDER_CASES[0]
+    low, high = series_impedance(geometry, 1e6), series_impedance(geometry, FREQUENCY)
+    assert high.real > 1.15 * low.real
+    assert high.imag / FREQUENCY < 0.99 * low.imag / 1e6
+
+
+def test_underpass_is_charged_at_its_own_sheet_resistance():
+    geometry = Geometry(2, 10e-6, 2e-6, 200e-6, "met4_met5", True)
+    layout = path(geometry)
+    under = float(np.sum(layout.lengths[layout.underpass]))
+    over = layout.length - under
+    assert under == pytest.approx(2 * (geometry.pitch + geometry.width + geometry.spacing)
+                                  + math.sqrt(2) * geometry.pitch, rel=1e-9)
+    coil_sheet = 1 / (1 / MET4.sheet_resistance + 1 / MET5.sheet_resistance)
+    expected = (coil_sheet * over + MET3.sheet_resistance * under) / geometry.width
+    assert sheet_resistances(geometry, 0.0)[1] == pytest.approx(MET3.sheet_resistance, rel=1e-12)
+    dc = series_impedance(geometry, 0.0).real - via_resistance(geometry)
+    assert dc == pytest.approx(expected, rel=0.01)
+
+
+# leads
+
+def test_lead_gap_lets_three_and_four_turns_in():
+    for turns in (3, 4):
+        geometry = Geometry(turns, 6e-6, 1.6e-6, 70e-6, "met5", True)
+        assert geometry.lead_gap == pytest.approx(geometry.pitch + geometry.width + 2 * MET5.min_spacing)
+        assert validate(geometry) is geometry
+
+
 # garbled geometry
 
 GOOD = Geometry(2, 25e-6, 1.6e-6, 200e-6, "met4_met5", True)
@@ -183,7 +305,7 @@ def test_chosen_geometry_meets_its_targets():
     geometry = read_geometry(DESIGN_GEOMETRY)
     model = pi_model(geometry)
     assert model.quality() <= 12.0
-    assert model.effective_inductance() == pytest.approx(2.0e-9, rel=0.01)
+    assert 2.0e-9 <= model.effective_inductance() <= 2.02e-9
 
 
 def test_generated_files_name_their_generator():

@@ -5,7 +5,9 @@ paper's.
 
 The stored copy of the paper lost eq. 1 to 3, 5, 6, 9 to 11, 15, 18 and 19
 and garbled several others. Those are restored from the sources the section
-cites: eq. 1 to 3 are the usual one-sided skin-effect strip, eq. 11 is
+cites, except eq. 1 to 3. The usual exponential effective thickness raises the
+resistance of metal thinner than the skin depth by tens of percent, so the
+exact result for a slab with field on both faces is used instead. Eq. 11 is
 Palmer's fringing correction for a plate capacitor of finite size, eq. 18 is
 Greenhouse's self inductance of a rectangular bar, and eq. 31 to 41 are
 Grover's mutual inductances of straight filaments (Greenhouse's method), here
@@ -29,15 +31,22 @@ def skin_depth(resistivity, frequency, permeability=1.0):
     return math.sqrt(resistivity / (math.pi * frequency * permeability * MU_0))
 
 
-def effective_thickness(thickness, resistivity, frequency):
+def skin_factor(thickness, resistivity, frequency):
+    """AC over DC resistance of a slab carrying current with equal field on both
+    faces, Re[x coth x] with x = (1 + j) t / (2 delta). Metal thinner than the
+    skin depth stays within a fraction of a percent of its DC value."""
     if frequency <= 0:
-        return thickness
-    delta = skin_depth(resistivity, frequency)
-    return delta * (1.0 - math.exp(-thickness / delta))
+        return 1.0
+    x = (1 + 1j) * thickness / (2 * skin_depth(resistivity, frequency))
+    if abs(x) < 1e-3:
+        return 1.0
+    if x.real > 20:
+        return x.real
+    return (x / np.tanh(x)).real
 
 
 def skin_resistance(resistivity, width, length, thickness, frequency):
-    return resistivity * length / (width * effective_thickness(thickness, resistivity, frequency))
+    return resistivity * length / (width * thickness) * skin_factor(thickness, resistivity, frequency)
 
 
 # via arrays (eq. 5, 6)
@@ -98,7 +107,7 @@ def mutual_equal(width, length, distance):
     """Eq. 31, 32: equal parallel segments side by side, d the centre distance."""
     if length <= 0:
         return 0.0
-    gmd = geometric_mean_distance(width, distance) if distance >= width else distance
+    gmd = geometric_mean_distance(width, distance) if distance >= width * (1 - 1e-9) else distance
     q = (math.log(length / gmd + math.sqrt(1 + (length / gmd) ** 2))
          - math.sqrt(1 + (gmd / length) ** 2) + gmd / length)
     return MU_0 / (2 * math.pi) * length * q
@@ -184,7 +193,8 @@ def mutual_segments(start_a, end_a, start_b, end_b, width):
 
 
 def _equal_array(width, length, distance):
-    gmd = np.where(distance >= width,
+    # strips exactly one width apart must not flip between the two branches on rounding
+    gmd = np.where(distance >= width * (1 - 1e-9),
                    distance * np.exp(-sum((width / np.maximum(distance, 1e-30)) ** (2 * k) / c
                                           for k, c in zip(range(1, 6), (12, 60, 168, 360, 660)))),
                    distance)
@@ -210,8 +220,9 @@ def _vertex_array(x, y, cosine):
     return np.where(live, value, 0.0)
 
 
-def mutual_matrix(starts, ends, width):
-    """Sum of mutual_segments over every ordered pair i != j, vectorised."""
+def mutual_pairs(starts, ends, width):
+    """Signed mutual inductance of every pair i < j, vectorised; returns the
+    index arrays and the values."""
     starts, ends = np.asarray(starts, float), np.asarray(ends, float)
     count = len(starts)
     first, second = np.triu_indices(count, 1)
@@ -224,7 +235,7 @@ def mutual_matrix(starts, ends, width):
     cross = ua[:, 0] * ub[:, 1] - ua[:, 1] * ub[:, 0]
     cosine = np.sum(ua * ub, axis=1)
     parallel = np.abs(cross) < 1e-9
-    total = 0.0
+    values = np.zeros(len(first))
 
     # parallel and collinear pairs (eq. 34 to 37)
     if parallel.any():
@@ -236,12 +247,12 @@ def mutual_matrix(starts, ends, width):
         sign = np.where(cosine[parallel] > 0, 1.0, -1.0)
         b1, b2 = np.where(sign > 0, b1, b2), np.where(sign > 0, b2, b1)
         a1, a2 = np.zeros_like(b1), la[parallel]
-        side = distance > 0
+        side = distance > 1e-12 * np.maximum(a2, 1e-30)
         d = np.where(side, distance, 1.0)
         spaced = 0.5 * (_equal_array(width, np.abs(a2 - b1), d) + _equal_array(width, np.abs(a1 - b2), d)
                         - _equal_array(width, np.abs(a2 - b2), d) - _equal_array(width, np.abs(a1 - b1), d))
         inline = MU_0 / (4 * np.pi) * (_xlogx(a2 - b1) + _xlogx(a1 - b2) - _xlogx(a2 - b2) - _xlogx(a1 - b1))
-        total += float(np.sum(sign * np.where(side, spaced, inline)))
+        values[parallel] = sign * np.where(side, spaced, inline)
 
     # inclined pairs (eq. 38 to 41)
     inclined = ~parallel & (np.abs(cosine) > 1e-12)
@@ -255,8 +266,26 @@ def mutual_matrix(starts, ends, width):
         cos = cosine[inclined]
         value = (_vertex_array(a2, b2, cos) - _vertex_array(a1, b2, cos)
                  - _vertex_array(a2, b1, cos) + _vertex_array(a1, b1, cos))
-        total += float(np.sum(MU_0 / (4 * np.pi) * value))
-    return 2 * total
+        values[inclined] = MU_0 / (4 * np.pi) * value
+    return first, second, values
+
+
+def mutual_matrix(starts, ends, width):
+    """Sum of mutual_segments over every ordered pair i != j."""
+    return 2 * float(np.sum(mutual_pairs(starts, ends, width)[2]))
+
+
+def inductance_matrix(starts, ends, width, thickness):
+    """Partial inductances: Greenhouse self terms on the diagonal, mutual terms off it."""
+    starts, ends = np.asarray(starts, float), np.asarray(ends, float)
+    lengths = np.linalg.norm(ends - starts, axis=1)
+    matrix = np.zeros((len(starts), len(starts)))
+    first, second, values = mutual_pairs(starts, ends, width)
+    matrix[first, second] = values
+    matrix[second, first] = values
+    matrix[np.diag_indices(len(starts))] = [self_inductance(float(length), width, thickness)
+                                            for length in lengths]
+    return matrix
 
 
 # modified Wheeler, Mohan's coefficients for an octagon

@@ -8,6 +8,7 @@ for odd i and on the bottom side for even i, so the bottom crossovers of
 three or more turns sit between the leads, as eq. 17 allows for.
 """
 
+import functools
 import math
 from dataclasses import dataclass
 
@@ -44,14 +45,14 @@ class Geometry:
     def area(self):
         return self.outer_diameter ** 2
 
-    # eq. 17
+    # eq. 17, with the gap taken from the spacing rule of the top metal
     @property
     def lead_gap(self):
         metal = STACKS[self.stack][-1]
         if self.turns <= 2:
             return metal.min_spacing
-        # read from the garbled copy as 5 w + 3 s_min + 2 tan(pi/8) s_min
-        return 5 * self.width + 3 * metal.min_spacing + 2 * TAN8 * metal.min_spacing
+        # the bottom crossovers sit between the leads and span one pitch plus a width
+        return self.pitch + self.width + 2 * metal.min_spacing
 
     # eq. 20, 21
     def turn_inner_diameter(self, turn):
@@ -67,25 +68,6 @@ class Geometry:
     @property
     def short_side(self):
         return 0.5 * (self.side_length(1) - self.lead_gap)
-
-    @property
-    def lead_full_length(self):
-        return self.lead_length + self.width + math.ceil(self.turns - 1) * self.pitch
-
-    @property
-    def conductor_length(self):
-        outer = sum(8 * self.side_length(turn) for turn in range(2, self.turns + 1))
-        return 7 * self.side_length(1) + 2 * self.short_side + 2 * self.lead_full_length + outer
-
-    @property
-    def crossovers(self):
-        return math.ceil(self.turns - 1)
-
-    @property
-    def jumper_length(self):
-        # eq. 27 is garbled in the copy: each crossover has one 45 degree
-        # underpass spanning one pitch, and each lead passes under N - 1 turns
-        return self.crossovers * math.sqrt(2) * self.pitch + 2 * (self.turns - 1) * self.width
 
 
 def _number(name, value):
@@ -123,6 +105,7 @@ def validate(geometry):
         if spacing < metal.min_spacing - 1e-12:
             raise GeometryError(f"spacing {spacing / MICRON:g} um is below the {metal.name} minimum "
                                 f"of {metal.min_spacing / MICRON:g} um")
+    top = STACKS[geometry.stack][-1]
     underpass = UNDERPASS[geometry.stack][0]
     if width < underpass.min_width:
         raise GeometryError(f"width {width / MICRON:g} um is below the {underpass.name} underpass minimum")
@@ -134,7 +117,7 @@ def validate(geometry):
                             f"{geometry.lead_gap / MICRON:.2f} um)")
     if geometry.turns > 1 and geometry.side_length(1) < 2 * geometry.pitch + geometry.width:
         raise GeometryError("turns overlap: the crossover does not fit on the inner turn")
-    if geometry.turns >= 3 and geometry.lead_gap < geometry.pitch + geometry.width + 2 * spacing:
+    if geometry.turns >= 3 and geometry.lead_gap < geometry.pitch + geometry.width + 2 * top.min_spacing - 1e-12:
         raise GeometryError("turns overlap: a crossover between the leads touches them")
     return geometry
 
@@ -197,3 +180,114 @@ def centreline(geometry):
         upward = not upward
     points.append((x_lead, y_end))
     return np.array(points, float)
+
+
+@dataclass(frozen=True)
+class Path:
+    """Centreline cut into straight pieces, with the layer and role of each
+    and the places where the conductor overlaps itself."""
+    starts: np.ndarray
+    ends: np.ndarray
+    underpass: np.ndarray
+    roles: tuple
+    overlaps: tuple
+
+    @property
+    def lengths(self):
+        return np.linalg.norm(self.ends - self.starts, axis=1)
+
+    @property
+    def positions(self):
+        """Arc length at the start of each piece."""
+        return np.concatenate([[0.0], np.cumsum(self.lengths)[:-1]])
+
+    @property
+    def length(self):
+        return float(np.sum(self.lengths))
+
+
+def _split_lead(start, end, underpass_length, inner_first):
+    """Lead piece cut where it dives under the outer turns; the underpass keeps the turn-1 end."""
+    start, end = np.asarray(start), np.asarray(end)
+    total = float(np.linalg.norm(end - start))
+    underpass_length = min(underpass_length, total)
+    if underpass_length <= 0:
+        return [(start, end, False)]
+    if underpass_length >= total:
+        return [(start, end, True)]
+    if inner_first:
+        cut = start + (end - start) * underpass_length / total
+        return [(start, cut, True), (cut, end, False)]
+    cut = end - (end - start) * underpass_length / total
+    return [(start, cut, False), (cut, end, True)]
+
+
+def _locate(path_starts, path_ends, positions, point, tolerance):
+    """Arc positions of every piece that passes through point."""
+    steps = path_ends - path_starts
+    lengths = np.linalg.norm(steps, axis=1)
+    along = np.sum((point - path_starts) * steps, axis=1) / lengths
+    off = point - path_starts - steps * (along / lengths)[:, None]
+    hit = (along >= -tolerance) & (along <= lengths + tolerance) & (np.linalg.norm(off, axis=1) < tolerance)
+    return [float(positions[index] + min(max(along[index], 0.0), lengths[index]))
+            for index in np.flatnonzero(hit)]
+
+
+@functools.lru_cache(maxsize=256)
+def path(geometry):
+    """Pieces of the conductor from lead A to lead B (eq. 26, 27).
+
+    Each lead runs in the underpass metal from the centre of turn 1 to one
+    spacing and a half width past the outer turn, where it lands on its via
+    array. At each crossover the diagonal walked on the way out is the
+    underpass.
+    """
+    points = centreline(geometry)
+    n = geometry.turns
+    width = geometry.width
+    jog = 0.5 * geometry.pitch
+    under = (n - 1) * geometry.pitch + width + geometry.spacing if n > 1 else 0.0
+
+    pieces = []
+    count = len(points) - 1
+    for index in range(count):
+        start, end = points[index], points[index + 1]
+        if index == 0:
+            pieces += [(a, b, u, "lead") for a, b, u in _split_lead(start, end, under, False)]
+            continue
+        if index == count - 1:
+            pieces += [(a, b, u, "lead") for a, b, u in _split_lead(start, end, under, True)]
+            continue
+        crossing = (abs(abs(start[0]) - jog) < 1e-9 * width and abs(abs(end[0]) - jog) < 1e-9 * width
+                    and start[0] * end[0] < 0 and abs(end[1] - start[1]) > 0.5 * jog)
+        if crossing:
+            pieces.append((start, end, 2 * index < count, "crossover"))
+        else:
+            pieces.append((start, end, False, "turn"))
+
+    starts = np.array([piece[0] for piece in pieces], float)
+    ends = np.array([piece[1] for piece in pieces], float)
+    lengths = np.linalg.norm(ends - starts, axis=1)
+    positions = np.concatenate([[0.0], np.cumsum(lengths)[:-1]])
+    tolerance = 1e-6 * width
+
+    # eq. 28: three w by w overlaps where the diagonals of a crossover cross,
+    # and one where a lead passes under each outer turn
+    overlaps = []
+    for turn in range(1, n):
+        sign = 1.0 if _crossover_side(turn) == "top" else -1.0
+        centre = np.array([0.0, sign * 0.5 * (geometry.apothem(turn) + geometry.apothem(turn + 1))])
+        found = _locate(starts, ends, positions, centre, tolerance)
+        if len(found) != 2:
+            raise AssertionError(f"crossover {turn} found on {len(found)} pieces")
+        overlaps.append((found[0], found[1], 3))
+    x_lead = 0.5 * (geometry.lead_gap + width)
+    for turn in range(2, n + 1):
+        for side in (-1.0, 1.0):
+            found = _locate(starts, ends, positions, np.array([side * x_lead, -geometry.apothem(turn)]),
+                            tolerance)
+            if len(found) != 2:
+                raise AssertionError(f"lead crossing of turn {turn} found on {len(found)} pieces")
+            overlaps.append((found[0], found[1], 1))
+    return Path(starts, ends, np.array([piece[2] for piece in pieces], bool),
+                tuple(piece[3] for piece in pieces), tuple(overlaps))

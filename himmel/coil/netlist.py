@@ -40,7 +40,9 @@ def subcircuit(candidate):
         f"{'met1 patterned shield' if geometry.shield else 'no shield'}",
         f"* w {geometry.width / MICRON:.3f} um, s {geometry.spacing / MICRON:.3f} um, "
         f"din {geometry.inner_diameter / MICRON:.3f} um, dout {geometry.outer_diameter / MICRON:.3f} um",
-        f"* typical at 2.5 GHz, 27 C: L {candidate.inductance * 1e9:.4f} nH, Q {candidate.quality:.4f}",
+        f"* typical at 2.5 GHz, 27 C: L {candidate.inductance * 1e9:.4f} nH, Q {candidate.quality:.4f}, "
+        f"self-resonance {model.self_resonance / 1e9:.2f} GHz",
+        "* element values for differential drive, with the midpoint of the winding at virtual ground",
         f"* series resistance holds its 2.5 GHz value, tc1 {tc1:.4e} and spread "
         f"+{spread_high:.4f}/-{spread_low:.4f} per unit beol_skew",
         f"* capacitance spread +{CAPACITANCE_SPREAD_HIGH:.3f}/-{CAPACITANCE_SPREAD_LOW:.3f} per unit beol_skew",
@@ -56,23 +58,23 @@ def subcircuit(candidate):
         f"cw a b {{{_number(model.interwinding)} * cskew}}",
         "",
     ]
-    half_oxide = model.oxide / 2
+    share = model.end_share
     if model.substrate_capacitance is None:
         lines += [
-            "* shield capacitance, half at each end",
-            f"cpa a vss {{{_number(half_oxide)} * cskew}}",
-            f"cpb b vss {{{_number(half_oxide)} * cskew}}",
+            "* shield capacitance at each end, weighted for differential drive",
+            f"cpa a vss {{{_number(share * model.oxide)} * cskew}}",
+            f"cpb b vss {{{_number(share * model.oxide)} * cskew}}",
         ]
     else:
         lines += [
-            "* oxide and substrate, half at each end",
+            "* oxide and substrate at each end, weighted for differential drive",
             ".model coil_substrate r tnom=27 tc1=0",
-            f"coxa a sa {{{_number(half_oxide)} * cskew}}",
-            f"coxb b sb {{{_number(half_oxide)} * cskew}}",
-            f"csa sa vss {_number(model.substrate_capacitance / 2)}",
-            f"csb sb vss {_number(model.substrate_capacitance / 2)}",
-            f"rsa sa vss coil_substrate r={_number(2 * model.substrate_resistance)}",
-            f"rsb sb vss coil_substrate r={_number(2 * model.substrate_resistance)}",
+            f"coxa a sa {{{_number(share * model.oxide)} * cskew}}",
+            f"coxb b sb {{{_number(share * model.oxide)} * cskew}}",
+            f"csa sa vss {_number(share * model.substrate_capacitance)}",
+            f"csb sb vss {_number(share * model.substrate_capacitance)}",
+            f"rsa sa vss coil_substrate r={_number(model.substrate_resistance / share)}",
+            f"rsb sb vss coil_substrate r={_number(model.substrate_resistance / share)}",
         ]
     lines += [".ends coil", ""]
     return "\n".join(lines)
@@ -80,6 +82,7 @@ def subcircuit(candidate):
 
 def geometry_record(candidate):
     geometry = candidate.geometry
+    model = pi_model(geometry)
     segment = inductance(geometry)
     closed = wheeler(geometry)
     return "\n".join([
@@ -97,8 +100,15 @@ def geometry_record(candidate):
         f"area_um2 = {geometry.area / MICRON ** 2:.1f}",
         f"segment_inductance_nh = {segment * 1e9:.5f}",
         f"wheeler_inductance_nh = {closed * 1e9:.5f}",
+        f"series_inductance_2g5_nh = {model.inductance * 1e9:.5f}",
+        f"series_resistance_2g5_ohm = {model.resistance:.5f}",
+        f"interwinding_ff = {model.interwinding * 1e15:.3f}",
+        f"end_capacitance_ff = {model.end_share * model.oxide * 1e15:.3f}",
+        f"port_capacitance_ff = {model.port_capacitance * 1e15:.3f}",
+        f"self_resonance_ghz = {model.self_resonance / 1e9:.4f}",
         f"effective_inductance_2g5_nh = {candidate.inductance * 1e9:.5f}",
         f"q_2g5 = {candidate.quality:.5f}",
+        f"parallel_resistance_2g5_ohm = {model.parallel_resistance(FREQUENCY):.3f}",
         "",
     ])
 

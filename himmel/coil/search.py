@@ -6,13 +6,14 @@ import numpy as np
 from scipy import optimize
 
 from .geometry import TAN8, Geometry, GeometryError, validate
-from .model import FREQUENCY, pi_model
+from .model import FREQUENCY, inductance, pi_model, series_impedance
 from .process import MICRON, MU_0, STACKS
 
 TARGET_INDUCTANCE = 2.0e-9
 INDUCTANCE_TOLERANCE = 0.01
 Q_LIMIT = 12.0
-Q_TOLERANCE = 0.1
+# relative: every candidate within 1% of the best capped Q competes on area
+Q_TOLERANCE = 0.01
 SEED = 130
 
 TURNS = (1, 2, 3, 4)
@@ -21,7 +22,7 @@ SPACING_RANGE = (1.6 * MICRON, 8 * MICRON)
 LARGEST_INNER_DIAMETER = 1000 * MICRON
 SURVEY_WIDTHS = 9
 SURVEY_SPACINGS = (1.6 * MICRON, 4 * MICRON)
-SURVEY_MARGIN = 1.0
+SURVEY_MARGIN = 0.08
 
 
 @dataclass(frozen=True)
@@ -51,16 +52,18 @@ def wheeler_inner_diameter(turns, width, spacing, inductance=TARGET_INDUCTANCE, 
     return 0.5 * (sum_diameters - build)
 
 
-def fit_inner_diameter(turns, width, spacing, stack, shield):
-    """Inner diameter that puts the 2.5 GHz inductance on target, or None.
+def fit_inner_diameter(turns, width, spacing, stack, shield, series=None):
+    """Inner diameter that puts the 2.5 GHz effective inductance on target, or None.
 
-    The bracket grows upwards from below the Wheeler estimate and stops at the
-    first crossing, because past self-resonance Im(Z) comes back through the
-    target on the wrong branch.
+    series(geometry) gives the series impedance; by default the full
+    crowding solve. The bracket grows upwards from below the Wheeler
+    estimate and stops at the first crossing, because past self-resonance
+    Im(Z) comes back through the target on the wrong branch.
     """
     def error(inner):
         geometry = Geometry(turns, width, spacing, inner, stack, shield)
-        return pi_model(geometry).effective_inductance(FREQUENCY) - TARGET_INDUCTANCE
+        given = None if series is None else series(geometry)
+        return pi_model(geometry, series=given).effective_inductance(FREQUENCY) - TARGET_INDUCTANCE
 
     low = smallest_inner_diameter(turns, width, spacing, stack)
     guess = wheeler_inner_diameter(turns, width, spacing)
@@ -84,13 +87,32 @@ def fit_inner_diameter(turns, width, spacing, stack, shield):
         if above >= LARGEST_INNER_DIAMETER:
             return None
         below = above
-    return optimize.brentq(error, below, above, xtol=1e-10, rtol=1e-10)
+    return optimize.brentq(error, below, above, xtol=1e-4 * MICRON, rtol=1e-8)
+
+
+def _scaled_series(reference):
+    """Series impedance from the DC resistance and segment inductance, scaled
+    by the crowding of a reference geometry of the same turns, width and
+    spacing. The scale moves little with the inner diameter, so the fit uses
+    it and the result is checked with the full solve."""
+    omega = 2 * math.pi * FREQUENCY
+    full = series_impedance(reference)
+    resistance = full.real / series_impedance(reference, 0.0).real
+    reactance = full.imag / (omega * inductance(reference))
+
+    def series(geometry):
+        return complex(series_impedance(geometry, 0.0).real * resistance,
+                       omega * inductance(geometry) * reactance)
+    return series
 
 
 def evaluate(turns, width, spacing, stack, shield):
     """Fitted candidate, or None where no valid coil of these rules reaches the target."""
     try:
-        inner = fit_inner_diameter(turns, width, spacing, stack, shield)
+        low = smallest_inner_diameter(turns, width, spacing, stack)
+        guess = max(low, wheeler_inner_diameter(turns, width, spacing))
+        reference = validate(Geometry(turns, width, spacing, guess, stack, shield))
+        inner = fit_inner_diameter(turns, width, spacing, stack, shield, _scaled_series(reference))
     except GeometryError:
         return None
     if inner is None:
@@ -131,7 +153,7 @@ def smallest_area(combination, floor, seed):
         return candidate.area / scale + 10.0 * shortfall
 
     result = optimize.differential_evolution(
-        objective, [WIDTH_RANGE, SPACING_RANGE], seed=seed, popsize=6, maxiter=25, tol=1e-7,
+        objective, [WIDTH_RANGE, SPACING_RANGE], seed=seed, popsize=5, maxiter=12, tol=1e-7,
         polish=False, updating="immediate", workers=1, init="sobol")
     candidate = evaluate(turns, result.x[0], result.x[1], stack, shield)
     if candidate is None or not floor <= candidate.quality <= Q_LIMIT:
@@ -144,7 +166,7 @@ def search(seed=SEED, log=None):
     combinations = _combinations()
     survey = {combination: _survey(combination) for combination in combinations}
     ceiling = min(Q_LIMIT, max(survey.values()))
-    floor = ceiling - Q_TOLERANCE
+    floor = ceiling * (1 - Q_TOLERANCE)
     if log:
         for combination, quality in survey.items():
             log(f"survey {combination}: best capped q = {quality:.3f}")
@@ -152,7 +174,7 @@ def search(seed=SEED, log=None):
     chosen = None
     for index, combination in enumerate(combinations):
         # the grid can miss the top of a narrow ridge, so search anything close
-        if survey[combination] < floor - SURVEY_MARGIN:
+        if survey[combination] < floor * (1 - SURVEY_MARGIN):
             continue
         candidate = smallest_area(combination, floor, seed + index)
         if log:
@@ -166,6 +188,9 @@ def search(seed=SEED, log=None):
 
 
 def snap(candidate, grid=0.005 * MICRON):
+    """Width and spacing rounded to the grid, the inner diameter refitted with
+    the full model and rounded up, so the effective inductance stays on or
+    above target."""
     geometry = candidate.geometry
 
     def on_grid(value):
@@ -175,11 +200,12 @@ def snap(candidate, grid=0.005 * MICRON):
     inner = fit_inner_diameter(geometry.turns, width, spacing, geometry.stack, geometry.shield)
     if inner is None:
         raise RuntimeError("the chosen geometry does not survive rounding to the grid")
-    rounded = validate(replace(geometry, width=width, spacing=spacing, inner_diameter=on_grid(inner)))
+    inner = math.ceil(inner / grid - 1e-6) * grid
+    rounded = validate(replace(geometry, width=width, spacing=spacing, inner_diameter=inner))
     model = pi_model(rounded)
     result = Candidate(rounded, model.quality(FREQUENCY), model.effective_inductance(FREQUENCY))
     if result.quality > Q_LIMIT:
         raise RuntimeError(f"rounded geometry has Q {result.quality:.4f} over the limit")
-    if abs(result.inductance / TARGET_INDUCTANCE - 1) > INDUCTANCE_TOLERANCE:
+    if not 0 <= result.inductance / TARGET_INDUCTANCE - 1 <= INDUCTANCE_TOLERANCE:
         raise RuntimeError("rounded geometry misses the inductance target")
     return result
