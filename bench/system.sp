@@ -29,14 +29,14 @@ xcounter clk_ref pd clk_ok vbench 0 bench_counter
 .control
 set wr_singlescale
 set wr_vecnames
-save v(tankp) v(tankn) v(clk2g5) v(clkdiv) v(clk_ok) v(xdut.xcore.xtail.iref)
+save v(tankp) v(tankn) v(clk2g5) v(clkdiv) v(clk_ok) v(xdut.xcore.xtail_tailgate)
 tran 2p 185n 0 2p
 
 * bias settled before the kick
 * the mirror gate within 10 mV of its final value holds the tail current within about 10%
-meas tran gate_final avg v(xdut.xcore.xtail.iref) from=175n to=185n > /dev/null
+meas tran gate_final avg v(xdut.xcore.xtail_tailgate) from=175n to=185n > /dev/null
 let gate_band = gate_final - 0.01
-meas tran bias_settled when v(xdut.xcore.xtail.iref)=$&gate_band rise=1 td=10n > /dev/null
+meas tran bias_settled when v(xdut.xcore.xtail_tailgate)=$&gate_band rise=1 td=10n > /dev/null
 let bias_settle_ns = (bias_settled - 10n)*1e9
 print bias_settle_ns
 

@@ -1,44 +1,76 @@
 .subckt vco_bank_slice tankp tankn sel bias vss
 
-* 63 fF a side gives an on step near 26 fF differential
-xcp xp tankp sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-xcn xn tankn sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+* coupling capacitors
+xcp xp tankp sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ a 21 fF differential step at tt and 0.69% at ss, -40 C, inside the 0.7% step limit
+xcn xn tankn sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
 
-* switch, two 5 um fingers keep the on slice Q above 20 at ss, 85 C
-xsw xp sel xn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* switch
+xsw xp sel xn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ two 5 um fingers keep the on slice Q above 20 at ss, 85 C
 
-* switch node bias, 100 kohm keeps the 62 resistors below 2% of the tank loss
-xrp xp bias vss sky130_fd_pr__res_high_po w=0.35 l=105
+* switch node bias
+xrp xp bias vss sky130_fd_pr__res_high_po w=0.35 l=105 $ 100 kohm keeps the 62 resistors below 2% of the tank loss
 xrn xn bias vss sky130_fd_pr__res_high_po w=0.35 l=105
 .ends vco_bank_slice
 
 .subckt vco_bank tankp tankn code0 code1 code2 code3 code4 pd vdd vss
 
 * power-down inverter
-xmpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.35 for leakage with vdd across it
+xmpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, a static control line
 
-* mid-supply bias, cut at the bottom in power-down so vmid rests at vdd with the tank
-xrtop vdd vmid vss sky130_fd_pr__res_high_po w=0.35 l=105
-xrbot vmid bottom vss sky130_fd_pr__res_high_po w=0.35 l=105
-xmbot bottom pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* switch node bias ladder
+* 14 equal units, so the taps hold their ratio at every corner: vmid at 6/14 of vdd for off nodes, vlow at 1/14 for on nodes
+* the ladder is cut at the bottom in power-down and floats to vdd with the tank
+xrtop1 vdd top1 vss sky130_fd_pr__res_high_po w=1.41 l=3 $ about 1 kohm a unit, 130 uA at 1.8 V, so the 62 switch nodes settle within 60 ns of release
+xrtop2 top1 top2 vss sky130_fd_pr__res_high_po w=1.41 l=3
+xrtop3 top2 top3 vss sky130_fd_pr__res_high_po w=1.41 l=3
+xrtop4 top3 top4 vss sky130_fd_pr__res_high_po w=1.41 l=3
+xrtop5 top4 top5 vss sky130_fd_pr__res_high_po w=1.41 l=3
+xrtop6 top5 top6 vss sky130_fd_pr__res_high_po w=1.41 l=3
+xrtop7 top6 top7 vss sky130_fd_pr__res_high_po w=1.41 l=3
+xrtop8 top7 vmid vss sky130_fd_pr__res_high_po w=1.41 l=3
+xrmid1 vmid mid1 vss sky130_fd_pr__res_high_po w=1.41 l=3
+xrmid2 mid1 mid2 vss sky130_fd_pr__res_high_po w=1.41 l=3
+xrmid3 mid2 mid3 vss sky130_fd_pr__res_high_po w=1.41 l=3
+xrmid4 mid3 mid4 vss sky130_fd_pr__res_high_po w=1.41 l=3
+xrmid5 mid4 vlow vss sky130_fd_pr__res_high_po w=1.41 l=3
+xrlow vlow bottom vss sky130_fd_pr__res_high_po w=1.41 l=3
+xmbot bottom pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 100 ohm, a tenth of a unit
 
-* bias drivers, an off bit sits at vmid and an on bit at vss
-xmbp0 bias0 code0 vmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbn0 bias0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbp1 bias1 code1 vmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbn1 bias1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbp2 bias2 code2 vmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbn2 bias2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbp3 bias3 code3 vmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbn3 bias3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbp4 bias4 code4 vmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbn4 bias4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bit 0 bias
+xmib0 codeb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.35 for leakage
+xmin0 codeb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmoff0 bias0 codeb0 vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an nfet passes vmid with 0.9 V of drive at ss, 1.62 V, where a pfet would sit near threshold; about 1 kohm against the 3 kohm of bit 4's 32 resistors
+xmon0 bias0 code0 vlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the off pass
 
-* fixed capacitance, sets c(0) with the pair and wiring
+* bit 1 bias
+xmib1 codeb1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmin1 codeb1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoff1 bias1 codeb1 vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmon1 bias1 code1 vlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bit 2 bias
+xmib2 codeb2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmin2 codeb2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoff2 bias2 codeb2 vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmon2 bias2 code2 vlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bit 3 bias
+xmib3 codeb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmin3 codeb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoff3 bias3 codeb3 vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmon3 bias3 code3 vlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bit 4 bias
+xmib4 codeb4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmin4 codeb4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoff4 bias4 codeb4 vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmon4 bias4 code4 vlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fixed capacitance
 * two plates crossed, so each tank node sees one top and one bottom plate
-xcfp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
-xcfn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+xcfp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 $ with the pair, coil and the extracted wiring it puts code 16 near 2.5 GHz at tt
+xcfn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 
 * bit 0
 xs0a tankp tankn code0 bias0 vss vco_bank_slice

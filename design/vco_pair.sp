@@ -1,20 +1,18 @@
 .subckt vco_pair tankp tankn vbn tail vdd vss
 
 * pfet pair, dc cross-coupled
-* 12 um fingers at 7.6 uA/um keep gm/ID near 7 and put the tank common mode 1.05 V below vdd at ss, -40 C
-xmp1 tankp tankn vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=0.15 nf=24 ad=41.76 as=45.24 pd=295 ps=319.6
+xmp1 tankp tankn vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=0.15 nf=24 ad=41.76 as=45.24 pd=295 ps=319.6 $ 24 fingers of 12 um put the tank common mode 1.05 V below vdd at ss, -40 C, with gm/ID near 8 at tt
 xmp2 tankn tankp vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=0.15 nf=24 ad=41.76 as=45.24 pd=295 ps=319.6
 
 * nfet pair, gates coupled across
-* 18 uA/um gives gm/ID of 10 at 2.2 mA a side
-xmn1 tankp gaten1 tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4
+xmn1 tankp gaten1 tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4 $ 20 uA/um gives gm/ID near 11 at 2.4 mA a side (tt)
 xmn2 tankn gaten2 tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4
 
-* gate coupling, 0.83 pF is five times the nfet gate capacitance
-xcc1 gaten1 tankn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* gate coupling
+xcc1 gaten1 tankn sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.83 pF is five times the nfet gate capacitance
 xcc2 gaten2 tankp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* gate bias from the replica, 21 kohm is over 40 times the tank rp
-xrb1 gaten1 vbn vss sky130_fd_pr__res_high_po w=0.35 l=20
+* gate bias from the replica
+xrb1 gaten1 vbn vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm is over 40 times the tank rp
 xrb2 gaten2 vbn vss sky130_fd_pr__res_high_po w=0.35 l=20
 .ends vco_pair
