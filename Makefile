@@ -2,9 +2,9 @@ PYTHON ?= python3
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all deps coil coil-update rtl test signoff check typical clean
+.PHONY: all deps coil coil-update layout layout-update picture rtl test signoff check typical clean
 
-all: deps coil rtl
+all: deps coil layout rtl
 
 # python packages the model and tests import
 deps:
@@ -20,6 +20,22 @@ $(BUILD)/coil/coil.sp: $(wildcard himmel/coil/*.py) | deps
 coil-update: coil
 	cp $(BUILD)/coil/coil.sp design/coil.sp
 	cp $(BUILD)/coil/coil_geometry.toml design/coil_geometry.toml
+
+# drawn core and its trunk resistors
+PYTHON_EXE ?= python3
+
+layout: $(BUILD)/layout/vco_core.gds
+
+$(BUILD)/layout/vco_core.gds $(BUILD)/layout/vco_trunks.sp &: layout/vco_core.py
+	$(PYTHON_EXE) layout/vco_core.py $(BUILD)/layout/vco_core.gds
+
+layout-update: layout
+	cp $(BUILD)/layout/vco_trunks.sp design/vco_trunks.sp
+
+picture: doc/vco_core.png
+
+doc/vco_core.png: $(BUILD)/layout/vco_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 # wake-up counter
 rtl: $(BUILD)/rtl/wakeup_counter.vvp

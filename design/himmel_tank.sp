@@ -1,12 +1,8 @@
 .subckt himmel_tank vdd vss ibias pd code0 code1 code2 code3 code4 clk2g5 clkdiv tankp tankn
 
-* coil and its trunks
-* the trunk estimate is 100 um of 20 um met4 a side, on the kit's metal model so it follows the corner
+* coil and the drawn core's trunks
 xcoil coilp coiln vss coil
-rtrunkp coilp tankp sky130_fd_pr__res_generic_m4 w=20 l=100
-rtrunkn coiln tankn sky130_fd_pr__res_generic_m4 w=20 l=100
-ctrunkp tankp vss 25f
-ctrunkn tankn vss 25f
+xtrunks coilp coiln tankp tankn vco_trunks
 
 * oscillator core
 xcore tankp tankn ibias code0 code1 code2 code3 code4 pd vdd vss vco_core

@@ -1,0 +1,691 @@
+import os
+import sys
+
+import klayout.db as db
+
+# pair
+PFET_FINGER, PFET_FINGERS = 12.0, 24
+NFET_FINGER, NFET_FINGERS = 6.0, 20
+PAIR_MIM = 20.0
+PAIR_RES = 20.0
+
+# bank
+SLICE_MIM = 5.0
+SLICE_FINGER = 5.0
+SLICE_RES = 105.0
+FIXED_MIM = 12.6
+BITS = 5
+
+# tail mirror and its gate diode
+TAIL_FINGER, TAIL_FINGERS = 20.0, 58
+GATE_FINGER, GATE_FINGERS = 25.0, 2
+MIRROR_L = 0.5
+TAIL_MIM = 45.0
+
+# tank trunks
+TRUNK_WIDTH = 18.0
+TRUNK_GAP = 4.0
+
+GRID = 0.005
+SD = 0.36
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "via4": (71, 44),
+    "m5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "capm": (89, 44),
+    "rpm": (86, 20), "polyres": (66, 13),
+}
+LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
+METALS = ["li", "m1", "m2", "m3", "m4", "m5"]
+# cut between each metal and the next: name, size, space, enclosure below and above
+CUTS = {
+    "li": ("mcon", 0.17, 0.19, 0.0, 0.06),
+    "m1": ("via", 0.15, 0.17, 0.085, 0.085),
+    "m2": ("via2", 0.2, 0.2, 0.085, 0.065),
+    "m3": ("via3", 0.2, 0.2, 0.09, 0.065),
+    "m4": ("via4", 0.8, 0.8, 0.19, 0.31),
+}
+
+layout = db.Layout()
+layout.dbu = 0.001
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, name, x1, y1, x2, y2):
+    x1, x2 = sorted((snap(x1), snap(x2)))
+    y1, y2 = sorted((snap(y1), snap(y2)))
+    cell.shapes(layer[name]).insert(db.DBox(x1, y1, x2, y2))
+
+
+def label(cell, metal, text, x, y):
+    cell.shapes(layout.layer(*LABELS[metal])).insert(db.DText(text, snap(x), snap(y)))
+
+
+def cuts(cell, name, size, space, x1, y1, x2, y2):
+    """Fill a rectangle with a centred array of square cuts."""
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    pitch = size + space
+    columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+    left = (x1 + x2 - (columns - 1) * pitch - size) / 2
+    bottom = (y1 + y2 - (rows - 1) * pitch - size) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = snap(left + column * pitch), snap(bottom + row * pitch)
+            box(cell, name, x, y, x + size, y + size)
+
+
+def stack(cell, low, high, x1, y1, x2, y2):
+    """Vias from metal low to metal high over a rectangle, with each metal enclosing its cuts."""
+    levels = METALS[METALS.index(low):METALS.index(high) + 1]
+    for index, metal in enumerate(levels):
+        grow = 0.0
+        if index < len(levels) - 1:
+            grow = max(grow, CUTS[metal][3])
+        if index > 0:
+            grow = max(grow, CUTS[levels[index - 1]][4])
+        box(cell, metal, x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+        if index < len(levels) - 1:
+            name, size, space = CUTS[metal][:3]
+            cuts(cell, name, size, space, x1, y1, x2, y2)
+
+
+def tap(cell, kind, x1, y1, x2, y2):
+    """A p-tap (vss) or n-tap (vdd) strip with contacts up to met1."""
+    box(cell, "tap", x1, y1, x2, y2)
+    box(cell, "psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    cuts(cell, "licon", 0.17, 0.17, x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
+    box(cell, "li", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
+    cuts(cell, "mcon", 0.17, 0.19, x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
+    box(cell, "m1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02)
+
+
+def small_row(cell, x, edge, devices, tracks, down):
+    """Small devices side by side, every terminal on met1 straight to its met2 track in the channel.
+    edge is the diffusion edge next to the channel, below the devices when down. Returns the right end."""
+    wells = []
+
+    def riser(x1, x2, start, net):
+        low, high = tracks[net]
+        box(cell, "m1", x1, start, x2, low if not down else high)
+        box(cell, "m1", x1, low, x2, high)
+        centre = (x1 + x2) / 2
+        cuts(cell, "via", 0.15, 0.17, centre - 0.075, low + 0.1, centre + 0.075, high - 0.1)
+
+    for device in devices:
+        kind = device[0]
+        if kind == "gap":
+            x += device[1]
+            continue
+        if kind == "tap":
+            net = "vss" if device[1] == "p" else "vdd"
+            y1, y2 = (edge, edge + 2.0) if down else (edge - 2.0, edge)
+            tap(cell, device[1], x, y1, x + TAP_WIDTH, y2)
+            riser(x + 0.15, x + 0.45, y1 + 0.5 if down else y2 - 0.5, net)
+            if device[1] == "n":
+                wells.append((x, y1, x + TAP_WIDTH, y2))
+            x += TAP_WIDTH + 0.8
+            continue
+        if kind == "res":
+            length, near, far = device[1:4]
+            width = device[4] if len(device) > 4 else 0.35
+            total = length + 4.16
+            heads = resistor(cell, x, edge if down else edge - total, length, width)
+            near_head, far_head = (heads[0], heads[1]) if down else (heads[1], heads[0])
+            riser(x + 0.03, x + 0.32, near_head[1] + 1.0, near)
+            box(cell, "m1", x, far_head[1] + 0.3, x + width + 0.95, far_head[3] - 0.3)
+            riser(x + width + 0.65, x + width + 0.95, far_head[1] + 1.0, far)
+            x += width + 0.95 + 1.0
+            continue
+        finger, length, count, drain, gate, source = device[1:]
+        nets = [source if index % 2 == 0 else drain for index in range(count + 1)]
+        x0 = x + 0.6
+        row = Row(cell, x0, edge if down else edge - finger, finger, length, [gate] * count, nets, kind, {},
+                  {gate: "top" if down else "bottom"})
+        for centre, net in zip(row.centres, nets):
+            riser(centre - 0.13, centre + 0.13, edge + 0.1 if down else edge - 0.1, net)
+        low, high = row.buses[gate]
+        box(cell, "m1", x, low, x0, high)
+        riser(x, x + 0.27, (low + high) / 2, gate)
+        if kind == "p":
+            wells.append((x0, row.y0, row.right, row.top))
+        x = row.right + 1.0
+
+    # one well over the pfets and their n-tap
+    if wells:
+        left = min(well[0] for well in wells) - 0.9
+        right = max(well[2] for well in wells) + 0.4
+        low = min(well[1] for well in wells) - 0.9
+        high = max(well[3] for well in wells) + 0.9
+        box(cell, "nwell", left, low, right, high)
+    return x
+
+
+class Row:
+    """One diffusion strip of gate fingers. Source and drain strips reach met1, and each joins the met2 bus of its net."""
+
+    def __init__(self, cell, x0, y0, width, length, gates, drains, kind, buses, sides):
+        self.cell, self.x0, self.y0, self.width, self.length = cell, x0, y0, width, length
+        self.pitch = length + SD
+        self.right = x0 + len(gates) * self.pitch + SD
+        self.top = y0 + width
+        pitch = self.pitch
+        box(cell, "diff", x0, y0, self.right, self.top)
+        implant = "psdm" if kind == "p" else "nsdm"
+        box(cell, implant, x0 - 0.125, y0 - 0.125, self.right + 0.125, self.top + 0.125)
+
+        # source and drain strips
+        self.centres = [x0 + SD / 2 + index * pitch for index in range(len(drains))]
+        for centre, net in zip(self.centres, drains):
+            cuts(cell, "licon", 0.17, 0.17, centre - 0.085, y0 + 0.12, centre + 0.085, self.top - 0.12)
+            box(cell, "li", centre - 0.085, y0 + 0.04, centre + 0.085, self.top - 0.04)
+            cuts(cell, "mcon", 0.17, 0.19, centre - 0.085, y0 + 0.15, centre + 0.085, self.top - 0.15)
+            rows = max(1, int((width - 0.3 - 0.17) / 0.36 + 1e-6) + 1)
+            reach = ((rows - 1) * 0.36 + 0.17) / 2 + 0.06
+            middle = y0 + width / 2
+            box(cell, "m1", centre - 0.13, min(y0 + 0.09, middle - reach), centre + 0.13, max(self.top - 0.09, middle + reach))
+            if net in buses:
+                low, high = buses[net]
+                cuts(cell, "via", 0.15, 0.17, centre - 0.075, low + 0.1, centre + 0.075, high - 0.1)
+        for net, (low, high) in buses.items():
+            box(cell, "m2", x0, low, self.right, high)
+
+        # gates, contacted in runs of one net on the side the net is given
+        self.gates = [x0 + SD + index * pitch for index in range(len(gates))]
+        strap = {"top": (self.top + 0.25, self.top + 0.58), "bottom": (y0 - 0.58, y0 - 0.25)}
+        for index, (left, net) in enumerate(zip(self.gates, gates)):
+            side = sides.get(net)
+            low = strap["bottom"][0] if side == "bottom" else y0 - 0.13
+            high = strap["top"][1] if side == "top" else self.top + 0.13
+            box(cell, "poly", left, low, left + length, high)
+        runs = []
+        for index, net in enumerate(gates):
+            if sides.get(net) and runs and runs[-1][0] == net and runs[-1][2] == index - 1:
+                runs[-1][2] = index
+            elif sides.get(net):
+                runs.append([net, index, index])
+        self.buses = {}
+        for side in ("top", "bottom"):
+            nets = {net for net, first, last in runs if sides[net] == side}
+            if not nets:
+                continue
+            low, high = strap[side]
+            box(cell, "npc", self.gates[0] - 0.1, low - 0.07, self.gates[-1] + length + 0.1, high + 0.07)
+            for net in nets - {"dummy"}:
+                self.buses[net] = (low + 0.02, high - 0.02)
+                box(cell, "m1", x0, low + 0.02, self.right, high - 0.02)
+        for net, first, last in runs:
+            low, high = strap[sides[net]]
+            left, right = self.gates[first], self.gates[last] + length
+            box(cell, "poly", left - 0.06, low, right + 0.06, high)
+            middle = [gate + length / 2 for gate in self.gates[first:last + 1]]
+            for centre in middle:
+                box(cell, "licon", centre - 0.085, low + 0.08, centre + 0.085, high - 0.08)
+                if net != "dummy":
+                    box(cell, "mcon", centre - 0.085, low + 0.08, centre + 0.085, high - 0.08)
+            if net == "dummy":
+                # tie the end dummy's gate to its outer source strip in li
+                outer = self.centres[0] if first == 0 else self.centres[-1]
+                near = middle[0]
+                box(cell, "li", outer - 0.085, self.top - 0.2 if sides[net] == "top" else high - 0.08,
+                    outer + 0.085, low + 0.08 if sides[net] == "top" else y0 + 0.2)
+                box(cell, "li", min(outer, near) - 0.085 - 0.08 * (outer > near), low + 0.08,
+                    max(outer, near) + 0.085 + 0.08 * (outer < near), high - 0.08)
+            else:
+                box(cell, "li", middle[0] - 0.165, low + 0.08, middle[-1] + 0.165, high - 0.08)
+
+
+def mim(cell, x1, y1, size, plate=0.5):
+    """A MIM of one square capm, its met3 bottom plate and its met4 top plate."""
+    x2, y2 = x1 + size, y1 + size
+    box(cell, "capm", x1, y1, x2, y2)
+    box(cell, "m3", x1 - plate, y1 - plate, x2 + plate, y2 + plate)
+    cuts(cell, "via3", 0.2, 0.2, x1 + 0.25, y1 + 0.25, x2 - 0.25, y2 - 0.25)
+    box(cell, "m4", x1, y1, x2, y2)
+
+
+def resistor(cell, x, y, length, width=0.35):
+    """A vertical res_high_po, heads at both ends reaching met1. Returns the two head rectangles."""
+    head = 2.08
+    total = length + 2 * head
+    box(cell, "poly", x, y, x + width, y + total)
+    box(cell, "polyres", x, y + head, x + width, y + head + length)
+    box(cell, "rpm", x - 0.5, y - 0.3, x + width + 0.5, y + total + 0.3)
+    box(cell, "psdm", x - 0.11, y - 0.11, x + width + 0.11, y + total + 0.11)
+    box(cell, "npc", x - 0.095, y - 0.095, x + width + 0.095, y + total + 0.095)
+    slots = max(1, int((width - 0.16 + 0.17) / 0.36 + 1e-6))
+    first = x + (width - slots * 0.19 - (slots - 1) * 0.17) / 2
+    heads = []
+    for start in (y, y + head + length):
+        low = start + 0.08 if start == y else start
+        for slot in range(slots):
+            left = first + slot * 0.36
+            box(cell, "licon", left, low, left + 0.19, low + 2.0)
+        box(cell, "li", x, start, x + width, start + head)
+        cuts(cell, "mcon", 0.17, 0.19, x + 0.09, start + 0.3, x + width - 0.09, start + head - 0.3)
+        box(cell, "m1", x, start + 0.1, x + width, start + head - 0.1)
+        heads.append((x, start, x + width, start + head))
+    return heads
+
+
+# floorplan, in um from the centre of the trunk band
+# slice parts right of its MIMs move with the MIM size
+SHIFT = SLICE_MIM - 5.3
+PITCH = 9.0 + SHIFT
+FIXED_COLUMN = max(19.5, FIXED_MIM + 3.3)
+TAP_WIDTH = 0.6
+MIRROR_ISLAND = (TAIL_FINGERS // 2 + 2) * (MIRROR_L + SD) + SD
+MIRROR_REF = (GATE_FINGERS + 2) * (MIRROR_L + SD) + SD
+MIRROR_WIDTH = 2 * MIRROR_ISLAND + MIRROR_REF + 4 * TAP_WIDTH + 6 * 0.8
+CENTRE = max(25.0, MIRROR_WIDTH / 2 + 1.0)
+LOW = TRUNK_GAP / 2
+HIGH = LOW + TRUNK_WIDTH
+LINES = [f"bias{bit}" for bit in range(BITS)] + ["vss", "vdd", "pd"]
+CODE_LINE = [(LOW + 2.5 + 1.6 * bit, LOW + 3.1 + 1.6 * bit) for bit in range(BITS)]
+SPINE = (7.45 + SHIFT, 7.95 + SHIFT)
+RES_X = 7.525 + SHIFT
+RES_Y = HIGH + 11.0 + SHIFT
+RES_TOP = RES_Y + SLICE_RES + 2 * 2.08
+TAP_ROW = (-5.0, -4.2)
+
+
+def line(name):
+    """The y span of a line of the top set. The bottom set mirrors it."""
+    low = RES_TOP + 1.4
+    for other in LINES:
+        high = low + (2.0 if other in ("vss", "vdd") else 0.6)
+        if other == name:
+            return low, high
+        low = high + 0.7
+
+
+def slice_half(cell, sign, dummy):
+    """The MIM, spine and bias resistor of one side of a slice: sign +1 for tankp above the band, -1 for tankn below."""
+    def rect(name, x1, y1, x2, y2):
+        box(cell, name, x1, sign * y1, x2, sign * y2)
+
+    capm_low = HIGH + 2.0
+    mim(cell, 0.7, capm_low if sign > 0 else -capm_low - SLICE_MIM, SLICE_MIM)
+
+    # bottom plate tab down to the trunk
+    rect("m3", 0.2, HIGH - 7.5, 4.0, HIGH + 1.5)
+    if not dummy:
+        for x in (0.45, 2.15):
+            cuts(cell, "via3", 0.2, 0.2, x, sign * (HIGH - 7.0), x + 1.6, sign * (HIGH - 0.35))
+    else:
+        # dummy plates are shorted to each other and to the spine
+        rect("m4", 0.7, HIGH + 0.8, 3.5, capm_low)
+        cuts(cell, "via3", 0.2, 0.2, 0.9, sign * (HIGH + 0.95), 3.3, sign * (HIGH + 1.3))
+
+    # top plate out to the spine
+    middle = capm_low + SLICE_MIM / 2
+    rect("m4", 0.7 + SLICE_MIM, middle - 1.65, SPINE[1] + 0.25, middle + 1.65)
+    cuts(cell, "via3", 0.2, 0.2, SPINE[0] + 0.15, sign * (middle - 1.35), SPINE[1] - 0.15, sign * (middle + 1.35))
+    rect("m3", SPINE[0], 0.9 if not dummy else 0.0, SPINE[1], RES_Y + 1.9)
+
+    # bias resistor, its lower head on the spine
+    heads = resistor(cell, RES_X, RES_Y if sign > 0 else -RES_TOP, SLICE_RES)
+    lower = heads[0] if sign > 0 else heads[1]
+    low, high = sorted((lower[1], lower[3]))
+    stack(cell, "m1", "m3", RES_X + 0.03, low + 0.3, RES_X + 0.32, high - 0.3)
+
+
+def slice_cell(name, dummy):
+    cell = layout.create_cell(name)
+    for sign in (1, -1):
+        slice_half(cell, sign, dummy)
+    if dummy:
+        stack(cell, "m1", "m3", SPINE[0] + 0.1, TAP_ROW[0] + 0.2, SPINE[1] - 0.1, TAP_ROW[1] - 0.2)
+        return cell
+
+    # switch, drain to the upper spine and sources to the lower
+    Row(cell, 7.01 + SHIFT, -SLICE_FINGER / 2, SLICE_FINGER, 0.15, ["sel", "sel"], ["xn", "xp", "xn"], "n", {}, {"sel": "top"})
+    cuts(cell, "via", 0.15, 0.17, 7.625 + SHIFT, 1.0, 7.775 + SHIFT, 1.6)
+    box(cell, "m2", 7.5 + SHIFT, 0.85, 7.9 + SHIFT, 1.75)
+    cuts(cell, "via2", 0.2, 0.2, 7.6 + SHIFT, 1.1, 7.8 + SHIFT, 1.5)
+    for x in (7.19 + SHIFT, 8.21 + SHIFT):
+        cuts(cell, "via", 0.15, 0.17, x - 0.075, -1.6, x + 0.075, -1.0)
+    box(cell, "m2", 7.05 + SHIFT, -1.75, 8.35 + SHIFT, -0.85)
+    cuts(cell, "via2", 0.2, 0.2, 7.6 + SHIFT, -1.5, 7.8 + SHIFT, -1.1)
+    return cell
+
+
+def slice_ties(cell, bit):
+    """Gate riser to the code line and head risers to the bias lines, for one slice of a bit (None: a dummy)."""
+    net = f"bias{bit}" if bit is not None else "vss"
+    for sign in (1, -1):
+        low, high = line(net)
+        box(cell, "m1", RES_X, sign * (RES_TOP - 1.9), RES_X + 0.35, sign * (high - 0.05))
+        cuts(cell, "via", 0.15, 0.17, RES_X + 0.1, sign * (low + 0.1), RES_X + 0.25, sign * (high - 0.1))
+    if bit is not None:
+        low, high = CODE_LINE[bit]
+        top = SLICE_FINGER / 2 + 0.27
+        box(cell, "m1", 7.55 + SHIFT, top, 7.85 + SHIFT, high)
+        cuts(cell, "via", 0.15, 0.17, 7.625 + SHIFT, low + 0.1, 7.775 + SHIFT, high - 0.1)
+
+
+slices = {bit: slice_cell(f"slice_{bit}", False) for bit in range(BITS)}
+slices[None] = slice_cell("slice_dummy", True)
+for bit, cell in slices.items():
+    slice_ties(cell, bit)
+
+top = layout.create_cell("vco_core")
+
+# bank columns from the centre outwards, mirrored on the left
+ORDER = [0, 4, 3, 4, 2, 4, 3, 4, 1, 4, 3, 4, 2, 4, 3, 4]
+columns = []
+for side in (1, -1):
+    bits = [None] + [bit if not (bit == 0 and side > 0) else None for bit in ORDER] + [None]
+    for index, bit in enumerate(bits):
+        x = side * (CENTRE + FIXED_COLUMN + index * PITCH)
+        transform = db.DTrans(db.DTrans.R0 if side > 0 else db.DTrans.M90, db.DVector(x, 0))
+        top.insert(db.DCellInstArray(slices[bit].cell_index(), transform))
+        columns.append((x, side))
+EDGE = CENTRE + FIXED_COLUMN + (len(ORDER) + 2) * PITCH
+
+# trunks on met4 and met5, tankp above the band
+for sign in (1, -1):
+    box(top, "m4", -EDGE, sign * LOW, EDGE, sign * HIGH)
+    box(top, "m5", -EDGE, sign * LOW, EDGE, sign * HIGH)
+    spans = [(-CENTRE + 1.0, -14.0), (14.0, CENTRE - 1.0)]
+    spans += [(x + 0.5, x + PITCH - 0.5) if side > 0 else (x - PITCH + 0.5, x - 0.5) for x, side in columns]
+    for x1, x2 in spans:
+        cuts(top, "via4", 0.8, 0.8, x1, sign * (LOW + 2.0), x2, sign * (LOW + 9.0))
+label(top, "m5", "tankp", 0, (LOW + HIGH) / 2)
+label(top, "m5", "tankn", 0, -(LOW + HIGH) / 2)
+
+# fixed MIM pair, each under its own top-plate trunk with the bottom plate reaching the other
+for side in (1, -1):
+    x = side * (CENTRE + 1.5) - (FIXED_MIM if side < 0 else 0)
+    sign = side
+    capm = (LOW + 0.9, LOW + 0.9 + FIXED_MIM)
+    box(top, "capm", x, sign * capm[0], x + FIXED_MIM, sign * capm[1])
+    box(top, "m4", x, sign * capm[0], x + FIXED_MIM, sign * capm[1])
+    cuts(top, "via3", 0.2, 0.2, x + 0.25, sign * (capm[0] + 0.25), x + FIXED_MIM - 0.25, sign * (capm[1] - 0.25))
+    box(top, "m3", x - 0.5, sign * (capm[1] + 0.5), x + FIXED_MIM + 0.5, -sign * (HIGH - 0.5))
+    cuts(top, "via3", 0.2, 0.2, x + 0.5, -sign * (HIGH - 7.0), x + FIXED_MIM - 0.5, -sign * (HIGH - 0.8))
+
+# code lines and the substrate tap row under the band
+for bit, (low, high) in enumerate(CODE_LINE):
+    box(top, "m2", -EDGE, low, EDGE, high)
+    label(top, "m2", f"code{bit}", -EDGE + 1.0, (low + high) / 2)
+tap(top, "p", -EDGE, TAP_ROW[0], EDGE, TAP_ROW[1])
+
+# pfet pair, dc cross-coupled: finger pairs ABBA around shared drains, a dummy at each end
+def pair_gates(units, a_gate, b_gate, a_drain, b_drain, source):
+    pattern = ["a", "b", "b", "a"] * (units // 2)
+    gates, drains = ["dummy"], [source, source]
+    for unit in pattern:
+        gate, drain = (a_gate, a_drain) if unit == "a" else (b_gate, b_drain)
+        gates += [gate, gate]
+        drains += [drain, source]
+    return gates + ["dummy"], drains + [source]
+
+
+gates, drains = pair_gates(PFET_FINGERS // 2, "tankn", "tankp", "tankp", "tankn", "vdd")
+width = len(gates) * (0.15 + SD) + SD
+py = HIGH + 4.0
+pbus = {"vdd": (py + 0.6, py + 3.8), "tankn": (py + 4.4, py + 7.6), "tankp": (py + 8.2, py + 11.4)}
+prow = Row(top, -width / 2, py, PFET_FINGER, 0.15, gates, drains, "p", pbus, {"tankn": "top", "tankp": "bottom", "dummy": "top"})
+box(top, "nwell", prow.x0 - 2.2, py - 0.4, prow.right + 2.2, py + PFET_FINGER + 0.4)
+for x in (prow.x0 - 1.8, prow.right + 0.8):
+    tap(top, "n", x, py, x + 1.0, py + PFET_FINGER)
+    box(top, "m2", x, pbus["vdd"][0], x + 1.0, pbus["vdd"][1])
+    cuts(top, "via", 0.15, 0.17, x + 0.15, pbus["vdd"][0] + 0.1, x + 0.85, pbus["vdd"][1] - 0.1)
+box(top, "m2", prow.x0 - 1.8, pbus["vdd"][0], prow.right + 1.8, pbus["vdd"][1])
+
+# nfet pair, gates coupled across
+gates, drains = pair_gates(NFET_FINGERS // 2, "gaten1", "gaten2", "tankp", "tankn", "tail")
+width = len(gates) * (0.15 + SD) + SD
+ny = -HIGH - 4.0 - NFET_FINGER
+nbus = {"tail": (ny + 0.3, ny + 1.8), "tankp": (ny + 2.25, ny + 3.75), "tankn": (ny + 4.2, ny + 5.7)}
+nrow = Row(top, -width / 2, ny, NFET_FINGER, 0.15, gates, drains, "n", nbus, {"gaten1": "top", "gaten2": "bottom", "dummy": "top"})
+for x in (nrow.x0 - 1.8, nrow.right + 0.8):
+    tap(top, "p", x, ny, x + 1.0, ny + NFET_FINGER)
+
+# drain stripes on met3 from the pfet row through both trunks to the nfet row
+STRIPES = {"tankp": [-6.5, -1.3, 1.3, 6.5], "tankn": [-9.1, -3.9, 3.9, 9.1]}
+for net, centres in STRIPES.items():
+    sign = 1 if net == "tankp" else -1
+    for x in centres:
+        bottom = ny - 0.9
+        if (net == "tankn" and x < 0) or (net == "tankp" and x > 0):
+            bottom = ny - 6.0
+        box(top, "m3", x - 0.6, bottom, x + 0.6, py + PFET_FINGER + 0.9)
+        cuts(top, "via3", 0.2, 0.2, x - 0.45, sign * (HIGH - 7.0), x + 0.45, sign * (HIGH - 0.8))
+        for bus in (pbus[net], nbus[net]):
+            cuts(top, "via2", 0.2, 0.2, x - 0.45, bus[0] + 0.15, x + 0.45, bus[1] - 0.15)
+        gate_bus = prow.buses["tankn" if net == "tankn" else "tankp"]
+        middle = (gate_bus[0] + gate_bus[1]) / 2
+        stack(top, "m1", "m3", x - 0.4, middle - 0.1, x + 0.4, middle + 0.1)
+
+# gate coupling MIMs below the nfet pair, top plates out to the gate buses and bias resistors
+MIM_TOP = ny - 5.0
+for side, net, gate_bus in ((-1, "gaten1", nrow.buses["gaten1"]), (1, "gaten2", nrow.buses["gaten2"])):
+    x = 1.5 if side > 0 else -1.5 - PAIR_MIM
+    mim(top, x, MIM_TOP - PAIR_MIM, PAIR_MIM)
+    riser = side * 24.0
+    box(top, "m4", side * 1.5 + side * PAIR_MIM, MIM_TOP - 11.0, riser + side * 0.65, MIM_TOP - 9.0)
+    cuts(top, "via3", 0.2, 0.2, riser - 0.4, MIM_TOP - 10.8, riser + 0.4, MIM_TOP - 9.2)
+    middle = (gate_bus[0] + gate_bus[1]) / 2
+    box(top, "m1", nrow.x0 if side < 0 else nrow.right, gate_bus[0], riser, gate_bus[1])
+    stack(top, "m1", "m3", riser - 0.3, middle - 0.1, riser + 0.3, middle + 0.1)
+    heads = resistor(top, riser - 0.175, MIM_TOP - PAIR_MIM - 17.16, PAIR_RES)
+    low, high = heads[1][1], heads[1][3]
+    stack(top, "m1", "m3", riser - 0.145, low + 0.3, riser + 0.145, high - 0.3)
+    box(top, "m3", riser - 0.6, low + 0.2, riser + 0.6, middle + 0.3)
+    low, high = heads[0][1], heads[0][3]
+VBN_LINE = (heads[0][1] + 0.5, heads[0][1] + 1.5)
+box(top, "m1", -24.0, VBN_LINE[0], 24.0, VBN_LINE[1])
+
+# tail mirror: two tail islands round the gate diode, end dummies, p-taps between
+MY = VBN_LINE[0] - 4.0
+half = TAIL_FINGERS // 2
+order = ["vss" if index % 2 == 0 else "tail" for index in range(half + 1)]
+mirror_gates = ["dummy"] + ["tailgate"] * half + ["dummy"]
+mirror_bus = {"tail": (MY - 6.0, MY - 1.0), "vss": (MY - TAIL_FINGER + 1.0, MY - TAIL_FINGER + 6.0)}
+x = -MIRROR_WIDTH / 2
+islands = []
+for part in ("tap", "tail", "tap", "gate", "tap", "tail", "tap"):
+    if part == "tap":
+        tap(top, "p", x, MY - TAIL_FINGER, x + TAP_WIDTH, MY)
+        cuts(top, "via", 0.15, 0.17, x + 0.225, mirror_bus["vss"][0] + 0.1, x + 0.375, mirror_bus["vss"][1] - 0.1)
+        x += TAP_WIDTH + 0.8
+        continue
+    if part == "tail":
+        drains = [order[0]] + order + [order[-1]]
+        row = Row(top, x, MY - TAIL_FINGER, TAIL_FINGER, MIRROR_L, mirror_gates, drains if not islands else drains[::-1],
+                  "n", mirror_bus, {"tailgate": "top", "dummy": "top"})
+    else:
+        drains = ["vss"] + ["vss" if index % 2 == 0 else "tailgate" for index in range(GATE_FINGERS + 1)] + ["vss"]
+        row = Row(top, x, MY - GATE_FINGER, GATE_FINGER, MIRROR_L, ["dummy"] + ["tailgate"] * GATE_FINGERS + ["dummy"],
+                  drains, "n", {"vss": mirror_bus["vss"]}, {"tailgate": "top", "dummy": "top"})
+        # the diode's drain joins its gate bus
+        for centre, net in zip(row.centres, drains):
+            if net == "tailgate":
+                box(top, "m1", centre - 0.13, row.top - 0.2, centre + 0.13, row.buses["tailgate"][1])
+    islands.append(row)
+    x = row.right + 0.8
+box(top, "m2", -MIRROR_WIDTH / 2, mirror_bus["vss"][0], MIRROR_WIDTH / 2, mirror_bus["vss"][1])
+gate_bus = islands[0].buses["tailgate"]
+box(top, "m1", islands[0].x0, gate_bus[0], islands[-1].right, gate_bus[1])
+
+# tail current up to the nfet pair's sources on met2
+for x in (-9.5, -4.5, 4.5, 9.5):
+    box(top, "m2", x - 1.0, mirror_bus["tail"][0] + 0.5, x + 1.0, nbus["tail"][1])
+
+# tail bias devices under the mirror, channel between
+TAIL_TRACKS = ["vss", "iref", "tailgate", "vbn", "vbp", "rep", "repb", "pdb", "pd", "ibias", "vdd"]
+channel_top = MY - max(TAIL_FINGER, GATE_FINGER) - 1.5
+tracks = {net: (channel_top - 0.8 * index - 0.4, channel_top - 0.8 * index) for index, net in enumerate(TAIL_TRACKS)}
+edge = channel_top - 0.8 * len(TAIL_TRACKS) - 1.2
+TAIL_DEVICES = [
+    ("tap", "p"),
+    ("n", 0.5, 0.15, 1, "pdb", "pd", "vss"),
+    ("n", 5.0, 0.15, 2, "iref", "pdb", "ibias"),
+    ("n", 5.0, 0.5, 4, "iref", "iref", "vss"),
+    ("n", 5.0, 0.5, 2, "vbp", "iref", "vss"),
+    ("tap", "p"),
+    ("n", 1.36, 0.15, 1, "vbn", "vbn", "rep"),
+    ("n", 4.0, 0.15, 1, "repb", "pdb", "vss"),
+    ("n", 1.0, 0.15, 1, "iref", "pd", "vss"),
+    ("n", 1.0, 0.15, 1, "tailgate", "pd", "vss"),
+    ("tap", "p"),
+    ("res", 11.0, "rep", "repb"),
+    ("gap", 1.0),
+    ("tap", "n"),
+    ("p", 1.0, 0.35, 1, "pdb", "pd", "vdd"),
+    ("p", 5.0, 0.35, 2, "iref", "pd", "ibias"),
+    ("p", 4.0, 0.5, 2, "vbp", "vbp", "vdd"),
+    ("p", 4.0, 0.5, 1, "vbn", "vbp", "vdd"),
+    ("tap", "n"),
+    ("p", 5.0, 0.5, 8, "tailgate", "vbp", "vdd"),
+    ("p", 1.0, 0.15, 1, "vbn", "pdb", "vdd"),
+    ("p", 1.0, 0.15, 1, "vbp", "pdb", "vdd"),
+    ("tap", "n"),
+]
+left = -CENTRE + 2.0
+right = small_row(top, left, edge, TAIL_DEVICES, tracks, False)
+for net, (low, high) in tracks.items():
+    box(top, "m2", left - 1.0, low, max(right, CENTRE - 2.0), high)
+label(top, "m2", "ibias", left, sum(tracks["ibias"]) / 2)
+
+# channel to the mirror, the vbn line and the bottom lines, on met3
+def jumper(x, net, low, high, ends):
+    box(top, "m3", x - 0.4, low, x + 0.4, high)
+    for metal, y in ends:
+        stack(top, metal, "m3", x - 0.25, y - 0.1, x + 0.25, y + 0.1)
+
+
+jumper(-1.0, "tailgate", tracks["tailgate"][0], gate_bus[1], [("m2", sum(tracks["tailgate"]) / 2), ("m1", sum(gate_bus) / 2)])
+jumper(1.0, "vbn", tracks["vbn"][0], VBN_LINE[1], [("m2", sum(tracks["vbn"]) / 2), ("m1", sum(VBN_LINE) / 2)])
+for x in (-20.0, 20.0):
+    jumper(x, "vss", -line("vss")[1], mirror_bus["vss"][1],
+           [("m2", -sum(line("vss")) / 2), ("m2", sum(tracks["vss"]) / 2), ("m2", sum(mirror_bus["vss"]) / 2)])
+jumper(22.0, "vdd", -line("vdd")[1], tracks["vdd"][1], [("m2", -sum(line("vdd")) / 2), ("m2", sum(tracks["vdd"]) / 2)])
+jumper(-22.0, "pd", -line("pd")[1], tracks["pd"][1], [("m2", -sum(line("pd")) / 2), ("m2", sum(tracks["pd"]) / 2)])
+
+# pfet pair supply up to the top vdd line
+box(top, "m2", -27.3, pbus["vdd"][0], 27.3, pbus["vdd"][1])
+for x in (-25.5, 25.5):
+    box(top, "m3", x - 1.5, pbus["vdd"][0], x + 1.5, line("vdd")[1])
+    for low, high in (pbus["vdd"], line("vdd")):
+        cuts(top, "via2", 0.2, 0.2, x - 1.35, low + 0.15, x + 1.35, high - 0.15)
+
+# nfet pair p-taps up to the tap row
+for x in (nrow.x0 - 1.3, nrow.right + 1.3):
+    cuts(top, "via", 0.15, 0.17, x - 0.075, ny + 2.6, x + 0.075, ny + 5.5)
+    box(top, "m2", x - 0.3, ny + 2.5, x + 0.3, TAP_ROW[1] - 0.1)
+
+# tail capacitor above the pfet pair, fed from the nfet pair's sources on met3
+low = py + PFET_FINGER + 6.0
+mim(top, -TAIL_MIM / 2, low, TAIL_MIM)
+box(top, "m3", -1.0, low + TAIL_MIM, 1.0, line("vss")[1])
+cuts(top, "via2", 0.2, 0.2, -0.85, line("vss")[0] + 0.15, 0.85, line("vss")[1] - 0.15)
+for side in (-1, 1):
+    box(top, "m2", side * nrow.right, nbus["tail"][0], side * 18.2, nbus["tail"][1])
+    box(top, "m3", side * 16.0, nbus["tail"][0], side * 18.0, low - 1.5)
+    cuts(top, "via2", 0.2, 0.2, side * 16.15, nbus["tail"][0] + 0.15, side * 17.85, nbus["tail"][1] - 0.15)
+    box(top, "m4", side * 15.8, low - 3.0, side * 18.2, low)
+    cuts(top, "via3", 0.2, 0.2, side * 16.15, low - 2.8, side * 17.85, low - 1.65)
+    cuts(top, "via", 0.15, 0.17, x - 0.075, TAP_ROW[0] + 0.2, x + 0.075, TAP_ROW[1] - 0.2)
+
+# bank bias block beyond the right end of the bank
+LADDER = ["vdd"] + [f"top{index}" for index in range(1, 8)] + ["vmid"] + [f"mid{index}" for index in range(1, 5)] + ["vlow", "bottom"]
+BIAS_TRACKS = ["pd", "pdb", "vdd", "vss", "vmid", "vlow", "bottom"] + [f"codeb{bit}" for bit in range(BITS)] + [f"bias{bit}" for bit in range(BITS)]
+tracks = {f"code{bit}": CODE_LINE[bit] for bit in range(BITS)}
+base = CODE_LINE[-1][1] + 1.0
+tracks.update({net: (base + 0.8 * index, base + 0.8 * index + 0.4) for index, net in enumerate(BIAS_TRACKS)})
+BIAS_DEVICES = [("tap", "p"), ("n", 0.5, 0.15, 1, "pdb", "pd", "vss"), ("n", 4.0, 0.15, 1, "bottom", "pdb", "vss")]
+for bit in range(BITS):
+    BIAS_DEVICES += [
+        ("n", 0.42, 0.15, 1, f"codeb{bit}", f"code{bit}", "vss"),
+        ("n", 2.0, 0.15, 1, f"bias{bit}", f"codeb{bit}", "vmid"),
+        ("n", 2.0, 0.15, 1, f"bias{bit}", f"code{bit}", "vlow"),
+    ] + [("tap", "p")] * (bit % 2)
+BIAS_DEVICES += [("tap", "p"), ("gap", 1.0), ("tap", "n"), ("p", 1.0, 0.35, 1, "pdb", "pd", "vdd")]
+BIAS_DEVICES += [("p", 0.42, 0.35, 1, f"codeb{bit}", f"code{bit}", "vdd") for bit in range(BITS)] + [("tap", "n")]
+left = EDGE + 3.0
+right = small_row(top, left, CODE_LINE[0][0] - 1.5, BIAS_DEVICES, tracks, False)
+
+# ladder of equal units, folded, with its taps straight down to the tracks
+LADDER_UNIT, LADDER_WIDTH = 3.0, 1.41
+edge = tracks[BIAS_TRACKS[-1]][1] + 2.0
+heads = [resistor(top, right + 2.2 * index, edge, LADDER_UNIT, LADDER_WIDTH) for index in range(len(LADDER) - 1)]
+for index, net in enumerate(LADDER):
+    ends = []
+    if index > 0:
+        ends.append(heads[index - 1][0 if index % 2 == 0 else 1])
+    if index < len(heads):
+        ends.append(heads[index][0 if index % 2 == 0 else 1])
+    x1, low, _, high = ends[0]
+    x2 = ends[-1][2]
+    box(top, "m1", x1, low + 0.3, x2, high - 0.3)
+    if net in tracks:
+        x = x1 + 0.1 if ends[0][1] == edge or index == 0 else x2 + 0.4
+        if x > x1 + 0.1:
+            box(top, "m1", x2, low + 0.3, x + 0.3, high - 0.3)
+        box(top, "m1", x, tracks[net][0], x + 0.3, low + 1.0)
+        cuts(top, "via", 0.15, 0.17, x + 0.075, tracks[net][0] + 0.1, x + 0.225, tracks[net][1] - 0.1)
+right = right + 2.2 * len(heads) + 1.0
+
+RIGHT = right + 1.0 + 1.4 * len(LINES)
+for net in BIAS_TRACKS:
+    box(top, "m2", left - 1.0, tracks[net][0], RIGHT, tracks[net][1])
+for low, high in CODE_LINE:
+    box(top, "m2", EDGE, low, right + 1.0, high)
+
+# risers from the block to the lines above and below the bank
+for index, net in enumerate(LINES):
+    x = right + 1.7 + 1.4 * index
+    low, high = line(net)
+    top_end = high if net != "pd" else tracks[net][1]
+    box(top, "m3", x - 0.4, -high, x + 0.4, top_end)
+    ends = [-(low + high) / 2, (tracks[net][0] + tracks[net][1]) / 2] + ([(low + high) / 2] if net != "pd" else [])
+    for y in ends:
+        stack(top, "m2", "m3", x - 0.25, y - 0.1, x + 0.25, y + 0.1)
+
+# tap row into the vss riser
+box(top, "m1", EDGE - 1.0, TAP_ROW[0] + 0.02, RIGHT, TAP_ROW[1] - 0.02)
+x = right + 1.7 + 1.4 * LINES.index("vss")
+stack(top, "m1", "m3", x - 0.25, sum(TAP_ROW) / 2 - 0.2, x + 0.25, sum(TAP_ROW) / 2 + 0.2)
+
+# bias, supply and power-down lines above and below the bank
+for name in LINES:
+    low, high = line(name)
+    for sign in (1, -1) if name != "pd" else (-1,):
+        box(top, "m2", -EDGE, sign * low, RIGHT, sign * high)
+label(top, "m2", "vdd", 0, sum(line("vdd")) / 2)
+label(top, "m2", "vss", 0, -sum(line("vss")) / 2)
+label(top, "m2", "pd", 0, -sum(line("pd")) / 2)
+
+# tank trunks: lengths and the lumped netlist
+to_pair = sum(map(abs, STRIPES["tankp"])) / len(STRIPES["tankp"])
+to_bank = CENTRE
+bank_half = EDGE - CENTRE
+# the pair sits under the taps; the two bank halves share the load, each spread evenly along its trunk
+lumped = to_pair + (to_bank + bank_half / 3) / 2
+print(f"trunk width {TRUNK_WIDTH:.1f} um on met4 and met5 in parallel, a side")
+print(f"tap to pair {to_pair:.1f} um, tap to bank {to_bank:.1f} um, bank half {bank_half:.1f} um, lumped {lumped:.1f} um")
+size = top.dbbox()
+print(f"core {size.width():.1f} x {size.height():.1f} um")
+
+out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/vco_core.gds"
+os.makedirs(os.path.dirname(out), exist_ok=True)
+layout.write(out)
+with open(os.path.join(os.path.dirname(out), "vco_trunks.sp"), "w") as netlist:
+    netlist.write("* generated by layout/vco_core.py (make layout), do not edit\n")
+    netlist.write(".subckt vco_trunks coilp coiln tankp tankn\n")
+    netlist.write("* trunk_scale lets the margin bench shorten the trunks to see the core alone\n")
+    netlist.write(".param trunk_scale=1\n\n")
+    netlist.write(f"* tap to pair plus half of the run to the bank and a third of a bank half, {TRUNK_WIDTH:g} um wide\n")
+    for side in ("p", "n"):
+        for metal in ("m4", "m5"):
+            netlist.write(f"r{metal}{side} coil{side} tank{side} sky130_fd_pr__res_generic_{metal} "
+                          f"w={TRUNK_WIDTH:g} l={{{lumped:.2f}*trunk_scale}}\n")
+    netlist.write(".ends vco_trunks\n")
