@@ -31,14 +31,30 @@ The coil's model carries about 0.54 pF across its port, which the bank cannot sw
 Device stress at ff, -40 C
 --------------------------
 
-The stress bench at ff, 1.98 V, -40 C gives a largest terminal-pair voltage of 2.11 V at code 0 and 2.04 V at code 31, against the project's 1.98 V row. The tank is voltage-limited there with a differential peak of 1.97 V. At code 0 the off switch nodes follow the tank's whole single-ended swing, and their junctions clamp the troughs near -0.09 V, so the peak against the grounded gate is the swing less that clamp. At code 31 the on switch node dips 60 mV below ground under a gate at VDD.
+The stress bench at ff, 1.98 V, -40 C gave 2.11 V from gate to drain on a bit-4 switch at code 0, 45 to 60 ns after release, and 2.05 V at 185 to 200 ns. An earlier note blamed the junction clamp, but the trough of the off node stays 0.16 V above ground, so that cause was wrong. The off nodes were still settling, because the mid-supply divider (about 50 kohm Thevenin) was parked at VDD in power-down and the pfet bias drivers were slow. At code 31 an on switch had its gate at 1.98 V while its node dipped to -0.056 V through its 100 kohm to VSS.
 
 Attempts so far:
 
-1. As designed, mid-supply bias at VDD/2: 2.11 V (stress bench, ff, -40 C, schematic).
-2. Mid-supply bias lowered to 0.43 VDD: 2.10 V. The off node's DC level is set by its junction clamp, not by the bias, so the bias does not move the peak.
+1. Mid-supply bias at VDD/2: 2.11 V (stress bench, schematic).
+2. Mid-supply bias at 0.43 VDD: 2.10 V, read while the bias was still settling.
+3. A ladder of 14 equal 1 kohm units holds the off nodes at 6/14 VDD and the on nodes at 1/14 VDD through nfet passes, settled within about 60 ns of release. On the schematic the off nodes then swing from -0.05 to 1.60 V, the on nodes sit at 0.07 to 0.17 V, and every drain, source and gate pair is at 1.88 V or less over 100 to 120 ns. The gate of an on switch still rides its code line about 45 mV above VDD, coupled from the tank through the switch gates into the bench's 1 kohm code driver, so gate to body reads about 2.02 V.
 
-A further attempt needs the tank swing itself limited at the fast, cold corner, which the complementary pair does not do while it is voltage-limited. The row stays in signoff/pending.
+A further attempt needs the code lines held at 2.5 GHz inside the bank, for example a kit MIM from each line to VSS. The row stays in signoff/pending.
+
+Tank swing with the larger tail
+-------------------------------
+
+With the 1:58 tail mirror the tank at ff, -40 C swung from 0.02 to 2.08 V and the tail node dipped to 0.026 V, so gate to drain of the nfet pair reached 2.03 V (stress bench, schematic, probed at the tail node). A 4 pF kit MIM from the tail node to VSS holds the tail at 0.22 to 0.38 V, and the tank then spans 0.21 to 2.11 V with a differential peak of 1.88 V.
+
+Tuning range of the extracted core
+----------------------------------
+
+With the core drawn, the margin bench at ss, 85 C read code 0 at 2403 MHz and code 31 at 2059 MHz (extracted), so 2.5 GHz fell above the range. The extraction adds about 180 to 205 fF from each tank node to VSS and 157 fF between them, against the 31 fF a side that the schematic estimated. The fixed MIM pair went from 16.15 to 12.6 um, after which the same bench gives 2699 and 2238 MHz at ss, 85 C and 2930 and 2480 MHz at ff, 85 C (extracted). The code lines run under the tankp trunk and put 69 fF on it against 15 fF on tankn, which is left as it is.
+
+Coil search rounding
+--------------------
+
+The coil search picked geometries that its final fit could not keep. Filaments exactly one strip width apart switched between the two mutual-inductance formulas on floating-point rounding, and R moved by about 0.5% for width changes of 0.005 um (Q 11.909 at w 22.4323 um against 11.778 at 22.430 um). The branch test now has a relative tolerance of 1e-9, after which the same probes agree within 0.01.
 
 Buffer gain at ss, -40 C
 ------------------------
