@@ -107,3 +107,48 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - moderate
      - PD must be held high until VDD is within range, and CLK_OK is valid only after the first PD release. This is stated in the port table of README.md.
      - documented; no bench
+
+Review after the first circuit
+------------------------------
+
+The first circuit met every binding row on the schematic. Its netlists and benches were then read again, with short runs of single benches in copies. The cases below are the serious ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-1
+     - The coil's pi-model placed 541 fF across its port, every overlap at full voltage and a quarter of the shield capacitance at each end. Driven differentially, with the winding's midpoint at virtual ground, the same coil presents about 180 fF.
+     - serious
+     - The pi-model's elements are weighted for differential drive, and the resistance includes crowding, proximity and the exact skin effect. The coil was chosen again (2.0 nH, Q 11.88, port capacitance 176 fF, self-resonance 8.8 GHz) and the bank re-centred.
+     - tests/test_coil.py (pi-model against a many-section ladder, uniform line at a twelfth); coil_q and code_in_band rows
+   * - R3-2
+     - The worst margin sample was 2.39 at ss, 85 C, and the drawn trunks would lower it further.
+     - serious
+     - The tail mirror is 1:58 (about 5.5 mA at tt) and the trunks' resistance comes from the drawn lengths on the kit's met4 and met5 models. The margin bench prints the margin with and without the trunks.
+     - startup_margin row on the extracted core, 200 samples
+   * - R3-4
+     - At ff, -40 C a bank switch saw 2.11 V while the mid-supply bias settled from VDD with a 160 ns time constant.
+     - serious
+     - The off and on nodes are held from a stiff ladder of 1 kohm units through nfet passes, settled within about 60 ns of release. Stress is read over 100 to 120 ns.
+     - device_stress and junction_forward rows (extracted core)
+   * - R3-6
+     - An on switch had its gate at VDD and its node 56 mV below VSS.
+     - serious
+     - On nodes sit at 1/14 of VDD. The code-31 margin was checked again with the smaller gate drive.
+     - device_stress row; margin bench, code 31
+   * - R3-7
+     - With differential element values the first coil states Q near 14, over the cap of 12.
+     - serious
+     - The search holds the effective L at 2.0 nH or more and the stated Q at 12 or less, and keeps the smallest area within 1% of the best Q.
+     - coil_q and coil_wheeler rows
+   * - R3-8
+     - The 100 uA reference slews the tail mirror gate too slowly once the mirror grows past 1:44.
+     - serious
+     - A 250 uA pre-mirror drives the gate diode of the tail mirror, so the bias settles in about 16 to 17 ns.
+     - bias_before_kick row
