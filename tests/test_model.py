@@ -386,8 +386,8 @@ def test_command_fails_without_the_signoff_environment(tmp_path):
 def test_split_puts_the_coil_and_its_trunks_on_one_side():
     ports, coil_side, tank_side = split_at_coil((ROOT / "design" / "himmel_tank.sp").read_text())
     assert ports == ["tankp", "tankn", "vss"]
-    assert "xcoil" in coil_side and "rtrunkp" in coil_side and "rtrunkn" in coil_side
-    assert "xcoil" not in tank_side and "rtrunk" not in tank_side
+    assert "xcoil" in coil_side and "xtrunks" in coil_side
+    assert "xcoil" not in tank_side and "xtrunks" not in tank_side
     assert "xcore" in tank_side and "xbuffer" in tank_side
 
 
