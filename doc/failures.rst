@@ -37,7 +37,7 @@ Attempts so far:
 
 1. Mid-supply bias at VDD/2: 2.11 V (stress bench, schematic).
 2. Mid-supply bias at 0.43 VDD: 2.10 V, read while the bias was still settling.
-3. A ladder of 14 equal 1 kohm units holds the off nodes at 6/14 VDD and the on nodes at 1/14 VDD through nfet passes, settled within about 60 ns of release. On the schematic the off nodes then swing from -0.05 to 1.60 V, the on nodes sit at 0.07 to 0.17 V, and every drain, source and gate pair is at 1.88 V or less over 100 to 120 ns. The gate of an on switch still rides its code line about 45 mV above VDD, coupled from the tank through the switch gates into the bench's 1 kohm code driver, so gate to body reads about 2.02 V.
+3. A ladder of 14 equal 1 kohm units holds the off nodes at 6/14 VDD and the on nodes at 1/14 VDD through nfet passes, settled within about 60 ns of release. On the schematic the off nodes then swing from -0.05 to 1.60 V, the on nodes sit at 0.07 to 0.17 V, and every drain, source and gate pair is at 1.88 V or less over 100 to 120 ns. The gate of an on switch still rides its code line about 45 mV above VDD, coupled from the tank through the switch gates into the bench's 1 kohm code driver, so gate to body reads about 2.02 V. On the extracted core it reads 2.10 V (stress bench, ff, -40 C), where the code lines also run under the tankp trunk.
 
 A further attempt needs the code lines held at 2.5 GHz inside the bank, for example a kit MIM from each line to VSS. The row stays in signoff/pending.
 
