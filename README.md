@@ -20,41 +20,44 @@ himmel-tank is a 2.5 GHz LC oscillator hard macro on SKY130 for the transmit PLL
 
 ## Results
 
-Every figure below is the worst over the corners, temperatures and samples that its row names, from one `signoff run signoff/himmel_tank.toml` of this tree on 2026-12-24. The core is not drawn yet, so transistor figures are schematic (with estimated wire loads), and model figures are the Python model's, built from schematic simulations at each corner.
+Every figure below is the worst over the corners, temperatures and samples that its row names, from one run of .ci/run (`signoff run signoff/himmel_tank.toml`) on a clean clone of this tree on 2026-12-24. The core (pair, tail and bank) is drawn, and every transistor figure uses its Magic extraction (capacitance) with the drawn trunks on the kit's met4 and met5 resistor models. The buffer and divider are still schematics with estimated wire loads, and model figures are the Python model's, built from simulations of the same netlists at each corner.
 
 | row | limit | figure | worst at | view |
 |---|---|---|---|---|
-| start-up margin, 200 samples, ss, -40 and 85 C (startup_margin) | at least 2.0 | 2.39 | ss, 85 C | schematic |
-| bank code error nearest 2.5 GHz (code_in_band) | at most 0.5% | 0.17% | ss, -40 C | schematic |
-| wake-up from PD release (wakeup) | at most 100 ns | 43.0 ns | ss, 85 C | schematic |
-| power-down current, VDD and IBIAS (powerdown_current) | at most 1 uA | 0.021 uA | ff, 85 C | schematic |
-| supply current running (supply_current) | at most 8 mA | 5.21 mA | tt | schematic |
-| CLK2G5 duty cycle (duty_cycle) | 45 to 55% | 51.0 to 52.2% | ss | schematic |
-| phase noise at 1 MHz (phase_noise) | at most -110 dBc/Hz | -123.2 dBc/Hz, an estimate from .noise | ss, 85 C | model |
-| model against transistors, frequency (model_frequency) | at most 1% | 0.17% | ss, -40 C | model and schematic |
-| CLKDIV at the nominal code 16 (function_typical) | 1243.75 to 1256.25 MHz | 1247.9 MHz | tt | schematic |
-| tank over divided frequency (function_corners) | 1.99 to 2.01 | 2.000 | every point | schematic |
+| start-up margin, 200 samples, ss, -40 and 85 C (startup_margin) | at least 2.0 | 3.01 | ss, 85 C | extracted core |
+| bank code error nearest 2.5 GHz (code_in_band) | at most 0.5% | 0.25% | ss, 85 C | extracted core |
+| wake-up from PD release (wakeup) | at most 100 ns | 25.5 ns | ss, 85 C | extracted core |
+| power-down current, VDD and IBIAS (powerdown_current) | at most 1 uA | 0.027 uA | ff, 85 C | extracted core |
+| supply current running (supply_current) | at most 8 mA | 6.47 mA | tt | extracted core |
+| CLK2G5 duty cycle (duty_cycle) | 45 to 55% | 50.5 to 51.8% | ff | extracted core, schematic buffer |
+| phase noise at 1 MHz (phase_noise) | at most -110 dBc/Hz | -122.1 dBc/Hz, an estimate from .noise | ss, 85 C | model |
+| model against transistors, frequency (model_frequency) | at most 1% | 0.14% | ss | model and extracted core |
+| CLKDIV at the nominal code 16 (function_typical) | 1243.75 to 1256.25 MHz | 1244.4 MHz | tt | extracted core |
+| tank over divided frequency (function_corners) | 1.99 to 2.01 | 2.000 | every point | extracted core |
 | buffer self-bias settling (buffer_startup) | at most 100 ns | 6.3 ns | ss, 85 C | schematic |
 | buffer loop phase margin, both modes (buffer_stability) | at least 45 deg | 74.2 deg | ss | schematic |
-| stated coil Q at 2.5 GHz (coil_q) | at most 12 | 11.90 | tt | coil model |
-| coil L against modified Wheeler (coil_wheeler) | at most 10% | 1.78% | geometry | coil model |
+| stated coil Q at 2.5 GHz (coil_q) | at most 12 | 11.88 | tt | coil model |
+| coil L against modified Wheeler (coil_wheeler) | at most 10% | 2.73% | geometry | coil model |
 | counter against its model, Icarus (logic_bench) | 0 mismatches | 0 |  | logic |
 | unknown outputs after reset, Icarus (logic_reset) | 0 | 0 |  | logic |
 | routed counter, setup and hold slack, 5% derate (flow_*) | at least 0 ns | setup 5.97 / 7.18 ns, hold 0.625 / 0.155 ns | slow / fast | routed netlist |
 | routed counter, DRC and antenna violations (flow_violations) | 0 | 0 |  | routed layout |
-| phase noise, stretch (phase_noise_stretch) | at most -115 dBc/Hz | -123.2 dBc/Hz, an estimate | ss, 85 C | model |
-| supply pushing, stretch (supply_pushing) | at most 30 MHz/V | 45.1 MHz/V, missed | ss | schematic |
+| phase noise, stretch (phase_noise_stretch) | at most -115 dBc/Hz | -122.1 dBc/Hz, an estimate | ss, 85 C | model |
+| supply pushing, stretch (supply_pushing) | at most 30 MHz/V | 106.9 MHz/V, missed | ss | extracted core |
 | CLK_OK after release, d_cosim (counter_clk_ok, project) | 150 to 160 ns | 155.1 ns | every corner | logic with kit devices |
 | CLK_OK fall after a 5 ns PD pulse (counter_pd_clear, project) | at most 2 ns | 0.084 ns | ss | logic with kit devices |
 | divider at 2.8 GHz from the buffer (divider_toggle, project) | 1.99 to 2.01 | 2.000 | every point | schematic |
 | quiet-input toggling of CLK2G5 (buffer_quiet, project) | 0 transitions | 0 | every point | schematic |
-| largest device voltage, codes 0 and 31 (device_stress, project) | at most 1.98 V | 2.11 V, missed | ff, -40 C | schematic |
-| most forward junction, codes 0 and 31 (junction_forward, project) | at most 0.3 V | 0.093 V | ff, -40 C | schematic |
-| tail mirror gate settled before the kick (bias_before_kick, project) | at most 30 ns | 23.2 ns | ss, 85 C | schematic |
+| largest device voltage, codes 0, 31 and 30 (device_stress, project) | at most 1.98 V | 2.10 V, missed | ff, -40 C | extracted core |
+| most forward junction, codes 0, 31 and 30 (junction_forward, project) | at most 0.3 V | 0.133 V | ff, -40 C | extracted core |
+| tail mirror gate settled before the kick (bias_before_kick, project) | at most 30 ns | 21.0 ns | ss, -40 C | extracted core |
+| CLK2G5 duty over 12 mismatch samples, tt and ss (duty_matching, project) | 45 to 55% | 50.0 to 53.2% | ss | extracted core, schematic buffer |
+| code 15 to 16 frequency drop, 30 samples, ss and ff (bank_step_sign, project) | at least 0% | 0.50 to 0.57% | ff | extracted core |
+| core margin at code 31 with the coil, signoff/vco_core.toml (core_margin) | at least 2.0 | 2.85 | ss | extracted core |
 
-The margin bench also prints the tail node and the tail current. Over the 200 samples at ss the tail node is 0.17 to 0.27 V at -40 C and 0.25 to 0.35 V at 85 C, with 3.4 to 3.8 mA and 4.0 to 4.4 mA of tail current (schematic).
+The drawn core is 533.8 by 306.2 um (doc/vco_core.png). It passes the kit's KLayout deck and Magic's rules with no error, and netgen matches it to the schematic (`signoff run signoff/vco_core.toml`). The trunks are 18 um of met4 and met5 in parallel, and design/vco_trunks.sp, written by layout/vco_core.py, carries them as 50 um a side.
 
-Supply pushing, a stretch row that gates nothing, is missed at ss. The project's device stress row is missed at ff, -40 C and stands in signoff/pending. Both are described in doc/failures.rst. In the wake-up runs the buffer's release couples about 30 mV into the tank before the 1 mV kick, so the tank starts from that imbalance (doc/design_review.rst, DR-9).
+The device stress row is missed because the gate of an on bank switch rides its code line above VDD (doc/failures.rst), and it stands in signoff/pending. Supply pushing, a stretch row that gates nothing, is missed at ss.
 
 ## Ports
 
