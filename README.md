@@ -106,4 +106,4 @@ One run of each bench, single-threaded, taken from the sign-off run above (eight
 | coil, coilgeom, counter, rtl | under 10 s | 1 to 3 |
 | flow (the counter through ORFS, 2 cores) | 110 s | 1 |
 
-The spec check of a whole sign-off took 11 minutes on 8 cores and the three planted faults 8 more. The coil search (`make coil`) takes about 16 s on one core, and a whole `make check` about 20 minutes.
+With the core extracted, the spec check of a whole sign-off took 26 minutes on 8 cores and the three planted faults 23 more, so .ci/run takes about 55 minutes, over its 30-minute aim. The coil search (`make coil`) takes about 100 s on one core, and `signoff run signoff/vco_core.toml` about 20 s.
