@@ -53,7 +53,7 @@ Every figure below is the worst over the corners, temperatures and samples that 
 | tail mirror gate settled before the kick (bias_before_kick, project) | at most 30 ns | 21.0 ns | ss, -40 C | extracted core |
 | CLK2G5 duty over 12 mismatch samples, tt and ss (duty_matching, project) | 45 to 55% | 50.0 to 53.2% | ss | extracted core, schematic buffer |
 | code 15 to 16 frequency drop, 30 samples, ss and ff (bank_step_sign, project) | at least 0% | 0.50 to 0.57% | ff | extracted core |
-| core margin at code 31 with the coil, signoff/vco_core.toml (core_margin) | at least 2.0 | 2.85 | ss | extracted core |
+| core margin at code 31 with the coil, signoff/vco_core.toml (core_margin) | at least 2.0 | 3.21 | ss | extracted core |
 
 The drawn core is 533.8 by 306.2 um (doc/vco_core.png). It passes the kit's KLayout deck and Magic's rules with no error, and netgen matches it to the schematic (`signoff run signoff/vco_core.toml`). The trunks are 18 um of met4 and met5 in parallel, and design/vco_trunks.sp, written by layout/vco_core.py, carries them as 50 um a side.
 
