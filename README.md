@@ -9,7 +9,7 @@ himmel-tank is a 2.5 GHz LC oscillator hard macro on SKY130 for the transmit PLL
    TANKP ---------+--------- TANKN                    |   coil (design/coil.sp, pi-model,
         nfet pair, gates coupled through MIM, at VBN  |   2.0 nH at 2.5 GHz, not drawn)
                    | TAIL                             |
-        vco_tail: 1:44 mirror from IBIAS, VBN replica, power-down switches
+        vco_tail: 1:58 mirror on a pre-mirror, VBN replica, power-down switches
                    |
                   VSS
    vco_bank: 31 unit slices on TANKP/TANKN, CODE[4:0]
