@@ -39,7 +39,7 @@ Attempts so far:
 2. Mid-supply bias at 0.43 VDD: 2.10 V, read while the bias was still settling.
 3. A ladder of 14 equal 1 kohm units holds the off nodes at 6/14 VDD and the on nodes at 1/14 VDD through nfet passes, settled within about 60 ns of release. On the schematic the off nodes then swing from -0.05 to 1.60 V, the on nodes sit at 0.07 to 0.17 V, and every drain, source and gate pair is at 1.88 V or less over 100 to 120 ns. The gate of an on switch still rides its code line about 45 mV above VDD, coupled from the tank through the switch gates into the bench's 1 kohm code driver, so gate to body reads about 2.02 V. On the extracted core it reads 2.10 V (stress bench, ff, -40 C), where the code lines also run under the tankp trunk.
 
-A further attempt needs the code lines held at 2.5 GHz inside the bank, for example a kit MIM from each line to VSS. The row stays in signoff/pending.
+The row cannot be met with thin-oxide switches whose gates are driven to VDD. At ff the supply is 1.98 V, which equals the row's limit, so gate to body of an on switch starts at the limit and any ripple coupled onto its gate takes it over. A decoupling MIM on each code line would shrink the 45 to 120 mV of ripple but cannot remove it. A thick-oxide switch (nfet_g5v0d10v5, l = 0.5 um) is rated for the voltage, but an operating point at ss, 1.62 V, 85 C gives 582 ohm for 10 um against 108 ohm for the present nfet_01v8, so the same on resistance needs 5.4 times the width, and with it about 5.4 times the drain capacitance that each off slice leaves on the tank. That was not simulated in the bank. The row stays in signoff/pending with its best figure, 2.10 V (stress bench, extracted core).
 
 Tank swing with the larger tail
 -------------------------------
