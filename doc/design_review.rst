@@ -55,7 +55,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - DR-9
      - The 1 mV imbalance decays before the tail bias comes up, so growth starts from solver error.
      - moderate
-     - The kick is applied 30 ns after release. The system bench prints bias_settle_ns, the time for the tail mirror gate to come within 10 mV of its final value (about 10 % of the tail current). Note that the buffer's two sides, parked at opposite rails, couple roughly 30 mV into the tank at release, so the tank starts before the kick. From 1 mV the growth would take about ln(30)/sigma longer, 2 ns at the slowest growth rate of the margin bench (ss, 85 C).
+     - The kick is applied 30 ns after release. The system bench prints bias_settle_ns, the time for the tail mirror gate to come within 10 mV of its final value (about 10 % of the tail current). Note that the tank still starts before the kick. The buffer's release couples about 1.5 mV into the tank, which decays to about 14 uV by 20 ns after release, and the tank grows from that remainder once the bias is up (system bench, ss, 85 C, extracted core, tank difference probed). The wake-up figure therefore starts from less than 1 mV, and a 1 mV imbalance would reach full amplitude sooner.
      - system bench, bias_before_kick row (30 ns or less)
    * - DR-10
      - A tank that never starts still gives a wake-up time and a frequency from its ring-down.
