@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all deps coil coil-update layout layout-update picture rtl test signoff check typical clean
+.PHONY: all deps coil coil-update layout layout-update picture rtl test signoff check typical crossings plots clean
 
 all: deps coil layout rtl
 
@@ -59,6 +59,25 @@ check: test signoff
 typical: all
 	signoff sim signoff/himmel_tank.toml system --corner tt --samples 0 --at temp=27
 	signoff sim signoff/himmel_tank.toml steady --corner tt --samples 0
+
+# short benches at the crossings beyond the locked corners, outside CI
+# signoff run would rerun every locked row at every corner as well, so each group is simulated on its own
+CROSSINGS := bench/crossings.toml
+CROSSINGS_OUT ?= $(BUILD)/crossings
+JOBS ?= 4
+
+crossings: all
+	signoff sim $(CROSSINGS) margin --corner ss,ff_lowvdd,ss_lowrc,ff_highrc --at temp=-40,85 --samples 5 -j $(JOBS) --out $(CROSSINGS_OUT)/margin
+	signoff sim $(CROSSINGS) bufloop bufquiet bufstart divider counter --corner ss,ff_lowvdd,ss_lowrc,ff_highrc --at temp=-40,85 -j $(JOBS) --out $(CROSSINGS_OUT)/blocks
+	signoff sim $(CROSSINGS) tuning --corner ss_lowrc,ff_highrc --at temp=-40,85 -j $(JOBS) --out $(CROSSINGS_OUT)/tuning
+
+# datasheet plots from a sign-off run folder
+RUN ?= $(BUILD)/signoff/himmel_tank
+
+plots:
+	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy matplotlib
+	$(PYTHON) doc/plots.py $(RUN)
 
 clean:
 	rm -rf $(BUILD)

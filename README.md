@@ -82,6 +82,8 @@ Two commands do all the set-up. Both install numpy, scipy and pytest with pip if
 | `make typical` | runs the whole oscillator at typical (tt, 1.8 V, 27 C) and prints its tank and divided frequency, the CLK_OK time and the supply current |
 | `make check` | runs the tests (`pytest`), then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
+`make crossings` runs the short benches once at the crossings of bench/crossings.toml (doc/crossings.rst), and `make plots RUN=folder` draws the datasheet plots from a sign-off run folder into doc/. Neither is part of `make all` or `make check`.
+
 `make check` is the test command, and .ci/run calls it. The benches are plain ngspice decks in bench/, the circuits are in design/, the coil model and its search in himmel/coil, the measurements in himmel/measure.py and the oscillator model in himmel/model.
 
 ## Sign-off
