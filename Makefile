@@ -2,9 +2,9 @@ PYTHON ?= python3
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all deps coil coil-update layout layout-update picture rtl test signoff check typical crossings plots clean
+.PHONY: all deps coil coil-update layout layout-update picture rtl gates test signoff check typical crossings plots clean
 
-all: deps coil layout rtl
+all: deps coil layout rtl gates
 
 # python packages the model and tests import
 deps:
@@ -44,6 +44,12 @@ $(BUILD)/rtl/wakeup_counter.vvp: rtl/wakeup_counter.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+# wake-up counter as kit cells, for the power-down bench
+gates: $(BUILD)/gates/wakeup_counter.sp
+
+$(BUILD)/gates/wakeup_counter.sp: rtl/wakeup_counter.sv flow/gates.py
+	$(PYTHON) flow/gates.py --out $@
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -71,13 +77,14 @@ crossings: all
 	signoff sim $(CROSSINGS) bufloop bufquiet bufstart divider counter --corner ss,ff_lowvdd,ss_lowrc,ff_highrc --at temp=-40,85 -j $(JOBS) --out $(CROSSINGS_OUT)/blocks
 	signoff sim $(CROSSINGS) tuning --corner ss_lowrc,ff_highrc --at temp=-40,85 -j $(JOBS) --out $(CROSSINGS_OUT)/tuning
 
-# datasheet plots from a sign-off run folder
+# datasheet plots and characteristics table from a sign-off run folder
 RUN ?= $(BUILD)/signoff/himmel_tank
 
 plots:
 	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy matplotlib
 	$(PYTHON) doc/plots.py $(RUN)
+	$(PYTHON) doc/characteristics.py doc/characteristics.rst $(RUN) $(BUILD)/signoff/vco_core
 
 clean:
 	rm -rf $(BUILD)

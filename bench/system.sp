@@ -23,8 +23,11 @@ xdut vdd 0 ibias pd code0 code1 code2 code3 code4 clk2g5 clkdiv tankp tankn himm
 xkick tankp tankn 0 bench_kick
 xcdiv clkdiv 0 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 
-* wake-up counter
-xcounter clk_ref pd clk_ok vbench 0 bench_counter
+* wake-up counter on the macro's vdd
+* The bridges of d_cosim draw nothing from any node, so only the receiving
+* inverter loads vdd here. The counter's own current is counted on kit cells
+* in the power-down bench.
+xcounter clk_ref pd clk_ok vdd 0 bench_counter
 
 .control
 set wr_singlescale

@@ -19,3 +19,9 @@ export HOLD_SLACK_MARGIN = 0.1
 # for the platform's met4 straps and stops pdngen (PDN-0185).
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.28 54.4
+
+# clock tree
+# The tree builder hangs a dummy load with no output net on the gated clock,
+# and the final report's images then stop on it (GUI-0111), so no dummy load
+# is used. Seven registers need no balancing load.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load

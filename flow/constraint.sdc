@@ -15,9 +15,10 @@ set_load 0.01 [all_outputs]
 set_input_delay [expr {$period * $io_fraction}] -clock clk_ref [get_ports pd]
 set_output_delay [expr {$period * $io_fraction}] -clock clk_ref [get_ports clk_ok]
 
-# pd is asynchronous to clk_ref and clears every register. Its release is
-# resynchronised, so the recovery path keeps a one-period bound and the
-# removal check is dropped.
+# pd is asynchronous to clk_ref, clears every register and parks the gated
+# clock high. Its release is resynchronised, so the recovery paths and the
+# path into the clock gate keep a one-period bound and the removal check is
+# dropped.
 set_max_delay $period -ignore_clock_latency -from [get_ports pd]
 set_false_path -hold -from [get_ports pd]
 

@@ -4,12 +4,14 @@ set -eu
 : "${FLOW_HOME:?is not set}" "${PDK_ROOT:?is not set}"
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+stage=${1:-all}
 work=$root/build/flow
 log=$work/flow.log
 results=$work/results/sky130hd/wakeup_counter/base
 reports=$work/reports/sky130hd/wakeup_counter/base
 metrics=$work/logs/sky130hd/wakeup_counter/base/5_2_route.json
 lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+rules=$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A
 
 fail() {
   echo "flow: $*" >&2
@@ -22,19 +24,27 @@ integer() {
   esac
 }
 
+case $stage in
+  all | time) ;;
+  *) echo "usage: $0 [all|time]" >&2; exit 2 ;;
+esac
+
 # fresh run
-rm -rf "$work"
-mkdir -p "$work"
+# The stage time re-extracts and re-times the results of the last run.
+if [ "$stage" = all ]; then
+  rm -rf "$work"
+  mkdir -p "$work"
 
-# synthesis to final report
-# Yosys's abc can hang under a long TMPDIR or a dumb terminal.
-(
-  cd "$work"
-  TMPDIR=/tmp TERM=xterm make -f "$FLOW_HOME/Makefile" \
-    DESIGN_CONFIG="$root/flow/config.mk" NUM_CORES=2 finish
-) >"$log" 2>&1 || fail "stock flow failed, see $log"
+  # synthesis to final report
+  # Yosys's abc can hang under a long TMPDIR or a dumb terminal.
+  (
+    cd "$work"
+    TMPDIR=/tmp TERM=xterm make -f "$FLOW_HOME/Makefile" \
+      DESIGN_CONFIG="$root/flow/config.mk" NUM_CORES=2 finish
+  ) >"$log" 2>&1 || fail "stock flow failed, see $log"
+fi
 
-for file in "$results/6_final.v" "$results/6_final.spef" "$metrics" \
+for file in "$results/6_final.v" "$results/6_final.odb" "$metrics" \
   "$reports/5_route_drc.rpt" "$reports/drt_antennas.log"; do
   [ -f "$file" ] || fail "missing $file"
 done
@@ -56,13 +66,26 @@ if [ "$antenna" -gt 0 ] && [ ! -s "$reports/drt_antennas.log" ]; then
   fail "antenna report is empty but $antenna nets were counted"
 fi
 
+# parasitics at the two ends of the back end
+# The platform's rules are nominal only, so the kit's OpenRCX rules are used
+# for minimum and maximum RC.
+for rc in min max; do
+  ODB=$results/6_final.odb RCX_RULES=$rules.$rc.calibre SPEF=$work/6_final_$rc.spef \
+    openroad -no_init -no_splash -exit "$root/flow/extract.tcl" >"$work/extract_$rc.log" 2>&1 ||
+    fail "extraction with $rc RC failed, see $work/extract_$rc.log"
+  [ -s "$work/6_final_$rc.spef" ] || fail "no SPEF with $rc RC"
+done
+
 # timing, one corner a session
+# slow cells with maximum RC, fast cells with minimum RC
 figures=
-for corner in slow:ss_100C_1v60 fast:ff_n40C_1v95; do
+for corner in slow:ss_100C_1v60:max fast:ff_n40C_1v95:min; do
   name=${corner%%:*}
+  cells=${corner#*:}
+  cells=${cells%:*}
   report=$work/sta_$name.log
-  LIB_FILE=$lib/sky130_fd_sc_hd__${corner#*:}.lib NETLIST=$results/6_final.v \
-    SPEF=$results/6_final.spef SDC=$root/flow/constraint.sdc \
+  LIB_FILE=$lib/sky130_fd_sc_hd__$cells.lib NETLIST=$results/6_final.v \
+    SPEF=$work/6_final_${corner##*:}.spef SDC=$root/flow/constraint.sdc \
     sta -no_init -no_splash -exit "$root/flow/sta.tcl" >"$report" 2>&1 ||
     fail "timing at the $name corner failed, see $report"
   for check in setup hold; do

@@ -14,8 +14,18 @@ module wakeup_counter (
     logic [1:0] sync;
     logic [3:0] count;
 
+    // clock gate
+    // The clock is parked high in power-down, so a release can only bring a
+    // falling edge, and the first rising edge after it is one of clk_ref. pd
+    // enters the gate without a latch, because a latch clocked by clk_ref would
+    // keep switching in power-down. A release just ahead of a rising edge gives
+    // a short low pulse, which only the first synchroniser stage can feel, as
+    // its reset is removed in the same window. keep holds the gate as one cell.
+    (* keep *) logic clk_gated;
+    assign clk_gated = clk_ref | pd;
+
     // release synchroniser
-    always_ff @(posedge clk_ref or posedge pd) begin
+    always_ff @(posedge clk_gated or posedge pd) begin
         if (pd)
             sync <= 2'b00;
         else
@@ -23,7 +33,7 @@ module wakeup_counter (
     end
 
     // count to clk_ok
-    always_ff @(posedge clk_ref or posedge pd) begin
+    always_ff @(posedge clk_gated or posedge pd) begin
         if (pd) begin
             count  <= '0;
             clk_ok <= 1'b0;
