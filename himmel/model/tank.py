@@ -10,12 +10,15 @@ from . import equations as eq
 from .equations import ModelError
 
 HARMONICS = range(2, 10)
-PERIODS = 10
 DRIVE_PERIODS = 4
 
 # driven amplitudes as fractions of the current limit, and the steps that widen the bracket
 BRACKET = (0.8, 1.1)
 WIDER = {+1: (1.4, 1.8), -1: (0.6, 0.4)}
+
+# frequency of every code, iterated until Lp and C are read at the result
+CODE_ITERATIONS = 8
+CODE_TOLERANCE = 1e-7
 
 # reruns at the root until a run's own root lies this close to its amplitude
 AMPLITUDE_TOLERANCE = 0.01
@@ -70,6 +73,11 @@ class SmallSignal:
         if conductance <= 0:
             raise ModelError(f"the coil shows no loss at {frequency:g} Hz")
         return conductance
+
+    def side_capacitance(self, frequency, admittance=None):
+        """Im(Y - Ycoil) / w, the small-signal capacitance of the tank side, biased unless admittance is given."""
+        admittance = self.biased if admittance is None else admittance
+        return self._at(admittance - self.coil, frequency).imag / (2 * math.pi * frequency)
 
     def coil_slope(self, frequency):
         """d Im(Y) / dw of the coil with its trunks."""
@@ -224,3 +232,51 @@ def phase_noise(small, prediction, offset):
                              small.temperature)
     power = eq.signal_power(prediction.amplitude, prediction.parallel_resistance)
     return eq.leeson(offset, prediction.frequency, prediction.quality, factor, power, small.temperature), factor
+
+
+@dataclass(frozen=True)
+class Swing:
+    """What the swing adds at a modelled code: capacitance over the small-signal value, and Groszkowski's shift."""
+
+    capacitance: float
+    shift: float
+
+
+def swing(small, prediction):
+    """The swing's terms of one modelled code, both read at the frequency of its final drive."""
+    extra = prediction.capacitance - small.side_capacitance(prediction.drive_frequency)
+    return Swing(extra, prediction.shift)
+
+
+def swing_at(code, swings):
+    """The swing's terms at any code, linear in the code between the modelled ones."""
+    codes = sorted(swings)
+    if not codes[0] <= code <= codes[-1]:
+        raise ModelError(f"code {code} lies outside the modelled codes {codes[0]} to {codes[-1]}")
+    capacitance = float(np.interp(code, codes, [swings[known].capacitance for known in codes]))
+    shift = float(np.interp(code, codes, [swings[known].shift for known in codes]))
+    return Swing(capacitance, shift)
+
+
+def code_frequency(small, frequency, admittance, terms, iterations=CODE_ITERATIONS, tolerance=CODE_TOLERANCE):
+    """f = f_LC (1 + dw/w) of one code from its small-signal admittance and the swing's terms.
+
+    C is the tank side's small-signal capacitance plus the swing's, and Lp
+    the coil's parallel inductance, both read at the latest f. The first f
+    is where the biased admittance's susceptance crosses zero.
+    """
+    if not np.array_equal(frequency, small.frequency):
+        raise ModelError("the code sweep and the coil sweep do not share one frequency grid")
+    susceptance = admittance.imag
+    index = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if len(index) == 0:
+        raise ModelError(f"Im(Y) does not cross zero between {frequency[0]:g} and {frequency[-1]:g} Hz")
+    i = index[0]
+    latest = frequency[i] - susceptance[i] * (frequency[i + 1] - frequency[i]) / (susceptance[i + 1] - susceptance[i])
+    for _ in range(iterations):
+        capacitance = small.side_capacitance(latest, admittance) + terms.capacitance
+        following = eq.resonance(small.parallel_inductance(latest), capacitance) * (1 + terms.shift)
+        if abs(following - latest) <= tolerance * following:
+            return following
+        latest = following
+    raise ModelError(f"the code's frequency did not settle within {iterations} steps ({latest:g} Hz)")
