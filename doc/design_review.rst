@@ -152,3 +152,23 @@ The first circuit met every binding row on the schematic. Its netlists and bench
      - serious
      - A 250 uA pre-mirror drives the gate diode of the tail mirror, so the bias settles in about 16 to 17 ns.
      - bias_before_kick row
+   * - R3-3
+     - No figure counted the counter, and a 100 MHz CLK_REF kept switching its flip-flops' clock pins in power-down, about 17 uA by the Liberty tables against the 1 uA row.
+     - serious
+     - The flip-flops are clocked from CLK_REF or PD, one or2 cell, so the clock is parked high in power-down. The power-down bench adds the synthesised counter's current, on the kit's cells from the macro's VDD with CLK_REF running through about 700 ohm, to the macro's. The counter's part was 8.9 nA at ff, 85 C (powerdown bench).
+     - powerdown_current row; tests/rtl bench (no gated edge in power-down)
+   * - R3-5
+     - The model was compared with a transient that still moved, and ten one-line changes to the model passed every test.
+     - serious
+     - The transistor frequency is read after 720 periods of settling and a restart at a tank peak, and the run fails when three blocks of 12 periods differ by more than 50 ppm. A parallel RLC is the known answer of the whole model, each worst-code pick is tested with unequal values in both orders, and error tests check the reason printed. Sixteen one-line changes, among them the six that the case names, were each tried on a copy, and each made a test fail.
+     - model_frequency and model_step_sign rows, fault bank_bits_crossed; tests/test_model.py
+   * - R3-9
+     - A gate that parks the clock low makes a rising edge when PD falls in CLK_REF's high phase, so CLK_OK rose at the 15th real edge.
+     - moderate
+     - The gate parks the clock high, so a release can only make a falling edge. The counter bench releases in both phases and 0.5 ns either side of an edge, and a park-low gate fails it (145.6 to 149.6 ns, counter bench, tt).
+     - counter_clk_ok row; tests/rtl bench
+   * - R3-10
+     - A 50 us power-down run with the counter's clock running would take 15 to 20 minutes.
+     - moderate
+     - The counter is still during the 50 us macro run, and its current is taken from a 300 ns run of its own with CLK_REF running. The two are added in one figure. The counter's netlist still slows the long run, which takes about 13.5 minutes.
+     - powerdown_current row
