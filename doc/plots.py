@@ -18,7 +18,8 @@ sys.path.insert(0, str(ROOT))
 from himmel import measure  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "himmel_tank.limits.toml"
-MODEL_CODES = (0, 16, 31)
+MODEL_CODES = tuple(range(32))
+OFFSETS = (("100khz", 1e5), ("300khz", 3e5), ("1mhz", 1e6), ("3mhz", 3e6), ("10mhz", 1e7))
 SIZE_INCHES = (6.4, 4.0)
 DPI = 100
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -112,13 +113,41 @@ def model_table(run):
         views.add(cell_views(point))
         output = point / "command.log"
         figures = figures_of(output)
-        wanted = [f"f_model_code{code}_mhz" for code in MODEL_CODES]
+        wanted = [f"freq_code_{code:02d}_mhz" for code in MODEL_CODES]
         if missing := [key for key in wanted if key not in figures]:
             raise PlotError(f"{output}: no {', '.join(missing)}")
         table[f"{name}, {corner['vdd']:g} V, {corner['temp']:g} C"] = [figures[key] for key in wanted]
     if len(views) != 1:
         raise PlotError(f"{folder}: the corners were modelled on different views ({'; '.join(sorted(views))})")
     return table, views.pop()
+
+
+def noise_spectra(run):
+    """The model's phase-noise estimate of the worst code against offset, one curve a corner and temperature."""
+    folder = bench_folder(run, "model")
+    corners, _ = read_limits()
+    spectra, views = {}, set()
+    for name, corner in corners.items():
+        for point in sorted(folder.iterdir()):
+            if not point.name.startswith(name):
+                continue
+            output = point / "command.log"
+            figures = figures_of(output)
+            wanted = [f"pn_worst_{offset}_dbc" for offset, _ in OFFSETS]
+            if missing := [key for key in wanted if key not in figures]:
+                raise PlotError(f"{output}: no {', '.join(missing)}")
+            views.add(cell_views(point))
+            spectra[point.name] = [figures[key] for key in wanted]
+    # a corner's own point repeats the run at its own temperature
+    for name, corner in corners.items():
+        if name in spectra and f"{name}_temp_{corner['temp']:g}" in spectra:
+            del spectra[name]
+    spectra = {point_name(point): values for point, values in spectra.items()}
+    if not spectra:
+        raise PlotError(f"{folder}: no runs at the locked corners")
+    if len(views) != 1:
+        raise PlotError(f"{folder}: the corners were modelled on different views ({'; '.join(sorted(views))})")
+    return spectra, views.pop()
 
 
 def margin_samples(run):
@@ -173,11 +202,11 @@ def save(figure, path):
 def plot_frequency(table, view, label, path):
     figure, (axis,) = new_figure()
     for corner, frequencies in table.items():
-        axis.plot(MODEL_CODES, [value / 1e3 for value in frequencies], marker="o", label=corner)
+        axis.plot(MODEL_CODES, [value / 1e3 for value in frequencies], marker="o", markersize=3, label=corner)
     axis.axhline(2.5, color="grey", linewidth=0.8, linestyle="--")
     axis.set_xlabel("bank code")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_xticks(MODEL_CODES)
+    axis.set_xticks([0, 4, 8, 12, 16, 20, 24, 28, 31])
     axis.legend()
     axis.grid(alpha=0.3)
     axis.set_title(f"Tank frequency against code, model on {view}\n{label}", fontsize=9)
@@ -216,19 +245,37 @@ def plot_wakeup(time, middles, amplitudes, flag, view, label, path):
     save(figure, path)
 
 
+def plot_phase_noise(spectra, view, label, path):
+    figure, (axis,) = new_figure()
+    offsets = [offset for _, offset in OFFSETS]
+    for point, values in sorted(spectra.items()):
+        axis.semilogx(offsets, values, marker="o", linewidth=1.0, label=point)
+    axis.plot([1e6], [-110], marker="x", color="red", linestyle="none", markersize=9, label="limit at 1 MHz")
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(alpha=0.3, which="both")
+    axis.set_title(f"Worst-code phase noise, Leeson estimate (model on {view})\n{label}", fontsize=8)
+    save(figure, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet plots from a sign-off run folder")
     parser.add_argument("run", nargs="?", default="build/signoff/himmel_tank", help="sign-off run folder")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNG files")
+    parser.add_argument("--label", help="name of the run for the titles (default: the folder and its date)")
     arguments = parser.parse_args(argv)
     run, out = Path(arguments.run), Path(arguments.out)
 
     # every input is read before anything is drawn, so a missing one leaves no plot behind
     try:
         label = run_label(run)
+        if arguments.label:
+            label = arguments.label
         table, model_view = model_table(run)
         groups, margin_view = margin_samples(run)
         wave = wakeup_wave(run)
+        spectra, noise_view = noise_spectra(run)
         _, rows = read_limits()
         limit = rows.get("startup_margin", {}).get("min")
         if limit is None:
@@ -241,6 +288,7 @@ def main(argv=None):
     plot_frequency(table, model_view, label, out / "frequency_code.png")
     plot_margin(groups, margin_view, limit, label, out / "startup_margin.png")
     plot_wakeup(*wave, label, out / "wakeup.png")
+    plot_phase_noise(spectra, noise_view, label, out / "phase_noise.png")
     return 0
 
 

@@ -88,7 +88,7 @@ Two commands do all the set-up. Both install numpy, scipy and pytest with pip if
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at the corners and mismatch samples of signoff/himmel_tank.limits.toml and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, with its reason. Until the core is drawn, every figure comes from the schematic or from the model.
+The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at the corners and mismatch samples of signoff/himmel_tank.limits.toml and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, with its reason. The core's figures come from its extraction, the buffer's and divider's from their schematics, and the model's from the Python model built on those netlists.
 
 ## Bench times
 
