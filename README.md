@@ -20,18 +20,18 @@ himmel-tank is a 2.5 GHz LC oscillator hard macro on SKY130 for the transmit PLL
 
 ## Results
 
-Every figure below is the worst over the corners, temperatures and samples that its row names, from one run of .ci/run (`signoff run signoff/himmel_tank.toml`) on a clean clone of this tree on 2026-12-24. The core (pair, tail and bank) is drawn, and every transistor figure uses its Magic extraction (capacitance) with the drawn trunks on the kit's met4 and met5 resistor models. The buffer and divider are still schematics with estimated wire loads, and model figures are the Python model's, built from simulations of the same netlists at each corner.
+Every figure below is the worst over the corners, temperatures and samples that its row names, from one run of .ci/run (`signoff run signoff/himmel_tank.toml`) on a clean clone of commit cc40b11 on 2026-12-24. The core (pair, tail and bank) is drawn, and every transistor figure uses its Magic extraction (capacitance) with the drawn trunks on the kit's met4 and met5 resistor models. The buffer and divider are still schematics with estimated wire loads, and model figures are the Python model's, built from simulations of the same netlists at each corner.
 
 | row | limit | figure | worst at | view |
 |---|---|---|---|---|
 | start-up margin, 200 samples, ss, -40 and 85 C (startup_margin) | at least 2.0 | 3.01 | ss, 85 C | extracted core |
 | bank code error nearest 2.5 GHz (code_in_band) | at most 0.5% | 0.25% | ss, 85 C | extracted core |
 | wake-up from PD release (wakeup) | at most 100 ns | 25.5 ns | ss, 85 C | extracted core |
-| power-down current, VDD and IBIAS (powerdown_current) | at most 1 uA | 0.027 uA | ff, 85 C | extracted core |
+| power-down current, VDD and IBIAS, counter on kit cells with CLK_REF running (powerdown_current) | at most 1 uA | 0.036 uA (macro 0.027, counter 0.009) | ff, 85 C | extracted core, counter from its synthesised netlist |
 | supply current running (supply_current) | at most 8 mA | 6.47 mA | tt | extracted core |
 | CLK2G5 duty cycle (duty_cycle) | 45 to 55% | 50.5 to 51.8% | ff | extracted core, schematic buffer |
 | phase noise at 1 MHz (phase_noise) | at most -110 dBc/Hz | -122.1 dBc/Hz, an estimate from .noise | ss, 85 C | model |
-| model against transistors, frequency (model_frequency) | at most 1% | 0.14% | ss | model and extracted core |
+| model against settled transistors, frequency (model_frequency) | at most 1% | 0.59% | ss | model and extracted core |
 | CLKDIV at the nominal code 16 (function_typical) | 1243.75 to 1256.25 MHz | 1244.4 MHz | tt | extracted core |
 | tank over divided frequency (function_corners) | 1.99 to 2.01 | 2.000 | every point | extracted core |
 | buffer self-bias settling (buffer_startup) | at most 100 ns | 6.3 ns | ss, 85 C | schematic |
@@ -40,11 +40,11 @@ Every figure below is the worst over the corners, temperatures and samples that 
 | coil L against modified Wheeler (coil_wheeler) | at most 10% | 2.73% | geometry | coil model |
 | counter against its model, Icarus (logic_bench) | 0 mismatches | 0 |  | logic |
 | unknown outputs after reset, Icarus (logic_reset) | 0 | 0 |  | logic |
-| routed counter, setup and hold slack, 5% derate (flow_*) | at least 0 ns | setup 5.97 / 7.18 ns, hold 0.625 / 0.155 ns | slow / fast | routed netlist |
+| routed counter, setup and hold slack, 5% derate (flow_*) | at least 0 ns | setup 5.81 / 7.13 ns, hold 0.627 / 0.155 ns | slow, max RC / fast, min RC | routed netlist |
 | routed counter, DRC and antenna violations (flow_violations) | 0 | 0 |  | routed layout |
 | phase noise, stretch (phase_noise_stretch) | at most -115 dBc/Hz | -122.1 dBc/Hz, an estimate | ss, 85 C | model |
 | supply pushing, stretch (supply_pushing) | at most 30 MHz/V | 106.9 MHz/V, missed | ss | extracted core |
-| CLK_OK after release, d_cosim (counter_clk_ok, project) | 150 to 160 ns | 155.1 ns | every corner | logic with kit devices |
+| CLK_OK after release in either clock phase and near edges, d_cosim (counter_clk_ok, project) | 150 to 160 ns | 150.6 to 159.6 ns | every corner | logic with kit devices |
 | CLK_OK fall after a 5 ns PD pulse (counter_pd_clear, project) | at most 2 ns | 0.084 ns | ss | logic with kit devices |
 | divider at 2.8 GHz from the buffer (divider_toggle, project) | 1.99 to 2.01 | 2.000 | every point | schematic |
 | quiet-input toggling of CLK2G5 (buffer_quiet, project) | 0 transitions | 0 | every point | schematic |
@@ -53,11 +53,24 @@ Every figure below is the worst over the corners, temperatures and samples that 
 | tail mirror gate settled before the kick (bias_before_kick, project) | at most 30 ns | 21.0 ns | ss, -40 C | extracted core |
 | CLK2G5 duty over 12 mismatch samples, tt and ss (duty_matching, project) | 45 to 55% | 50.0 to 53.2% | ss | extracted core, schematic buffer |
 | code 15 to 16 frequency drop, 30 samples, ss and ff (bank_step_sign, project) | at least 0% | 0.50 to 0.57% | ff | extracted core |
+| model frequency drop, code 15 to 16 (model_step_sign, project) | at least 0% | 0.51% | ss | model |
 | core margin at code 31 with the coil, signoff/vco_core.toml (core_margin) | at least 2.0 | 3.21 | ss | extracted core |
 
 The drawn core is 533.8 by 306.2 um (doc/vco_core.png). It passes the kit's KLayout deck and Magic's rules with no error, and netgen matches it to the schematic (`signoff run signoff/vco_core.toml`). The trunks are 18 um of met4 and met5 in parallel, and design/vco_trunks.sp, written by layout/vco_core.py, carries them as 50 um a side.
 
 The device stress row is missed because the gate of an on bank switch rides its code line above VDD (doc/failures.rst), and it stands in signoff/pending. Supply pushing, a stretch row that gates nothing, is missed at ss.
+
+The datasheet is doc/datasheet.rst, with its characteristics table and plots drawn from the same run by `make plots`.
+
+## Planted faults
+
+| fault | slip | caught by |
+|---|---|---|
+| pair_self_coupled | an nfet's coupling capacitor taken from its own drain, in schematic and layout | core_margin (signoff/vco_core.toml) |
+| layout_code_lines_reversed | slice gates on the code lines counted from the top | LVS (signoff/vco_core.toml) |
+| bank_bias_to_ground | the slices' bias resistors tied to VSS, in schematic and layout | junction_forward |
+| bank_bits_crossed | the slices of bits 3 and 4 crossed, in schematic and layout | model_step_sign |
+| counter_sync_clear | the counter loses its asynchronous clear | logic_bench |
 
 ## Ports
 
@@ -92,20 +105,22 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 
 ## Bench times
 
-One run of each bench, single-threaded, taken from the sign-off run above (eight runs at a time on an 8-core machine).
+One run of each bench, single-threaded, read from the file times of the sign-off run above (eight runs at a time on an 8-core machine).
 
 | bench | one run | runs in a sign-off |
 |---|---|---|
-| margin | 1 to 4 s | 400 mismatch samples |
-| tuning | 95 to 175 s | 6 |
-| system | 165 to 200 s | 7 |
-| model | 105 to 145 s | 9 |
-| steady | 40 to 45 s | 3 |
-| powerdown | 70 s | 1 |
-| stress | 40 s | 1 |
-| pushing | 45 to 50 s | 3 |
-| bufstart, bufquiet, divider, bufloop | 33 to 41, 16 to 21, 7 to 12 and 2 s | 6, 6, 6, 3 |
-| coil, coilgeom, counter, rtl | under 10 s | 1 to 3 |
-| flow (the counter through ORFS, 2 cores) | 110 s | 1 |
+| margin | 3 to 7 s | 400 mismatch samples |
+| tuning | 190 to 280 s | 6 |
+| system | 210 to 275 s | 7 |
+| model | 225 to 345 s | 9 |
+| steady | 50 to 70 s | 3, and 24 samples for duty_matching |
+| step | 2 to 3 s | 60 samples |
+| powerdown | 805 s | 1 |
+| stress | 170 s | 1 |
+| pushing | 60 to 70 s | 3 |
+| bufstart, bufquiet, divider, bufloop | 15, 8, 4 and 1 s | 6, 6, 6, 3 |
+| coil, coilgeom, counter, rtl | under 20 s | 1 to 3 |
+| flow (the counter through ORFS, 2 cores) | about 1 min | 1 |
 
-With the core extracted, the spec check of a whole sign-off took 26 minutes on 8 cores and the three planted faults 23 more, so .ci/run takes about 55 minutes, over its 30-minute aim. The coil search (`make coil`) takes about 100 s on one core, and `signoff run signoff/vco_core.toml` about 20 s.
+The spec check of signoff/himmel_tank.toml took 1344 s and its three planted faults 207 s, and .ci/run took 1648 s (27.5 minutes) on an 8-core machine. The power-down bench is the longest single run, because the counter's kit cells stay in its 50 us macro run. The coil search (`make coil`) takes about 100 s on one core, and `signoff run signoff/vco_core.toml` about 20 s.
+
