@@ -85,3 +85,18 @@ Tail node at ss, -40 C
 ----------------------
 
 The plan places the tail node at 0.25 to 0.35 V at every corner. Over the 200 mismatch samples of the margin bench the tail node is 0.17 to 0.27 V at ss, -40 C and 0.25 to 0.35 V at ss, 85 C (schematic), with a tail current of 3.4 to 3.8 mA and 4.0 to 4.4 mA. The replica's 25 uA copy falls to about 20 uA at the slow, cold corner through channel-length modulation in its l=0.5 mirror, and its resistor is at its low temperature end. The margin there is still 3.9 or more, so the tail stays in saturation, but the low end of the plan's range is missed. No attempt has been made yet.
+
+Model reference that still moved
+--------------------------------
+
+model_frequency compared the model with a 24 ns transient that read 2351.4, 2352.2 and 2352.7 MHz over successive windows at ss, 85 C. After the oscillator starts, vbn and the replica node drift for about 400 ns (the replica falls from 0.336 to 0.298 V at ss, 85 C, probed), so the reading was 0.37% below the settled 2402.7 MHz. The transistor run now settles for 720 periods at 20 ps steps, restarts from the node voltages at a tank peak and measures 50 periods at 2 ps. It fails unless three blocks of 12 periods agree within 50 ppm. The settled reference gives model_frequency 0.11 to 0.59% (model bench, extracted core).
+
+Clock gate parked low
+---------------------
+
+A gate of CLK_REF and not PD makes a rising edge when PD falls in the high phase of CLK_REF. With that gate the counter bench's releases in the high phase gave CLK_OK at 148.1, 149.6 and 145.6 ns, under the 150 ns of counter_clk_ok (counter bench, tt). The gate is now CLK_REF or PD, which parks the clock high and can only make a falling edge at release.
+
+Power-down bench time
+---------------------
+
+The counter's kit cells could not be left out of the 50 us macro run, because an ngspice .if anywhere in the deck made the kit's models report undefined parameters (rrdl, cp1f). The counter therefore sits still in that run, with its clock parked, and its branch current is subtracted, which makes the run about 2.7 times slower (805 s at ff, 85 C).
