@@ -21,13 +21,16 @@ coil-update: coil
 	cp $(BUILD)/coil/coil.sp design/coil.sp
 	cp $(BUILD)/coil/coil_geometry.toml design/coil_geometry.toml
 
-# drawn core and its trunk resistors
+# drawn core, its trunk resistors and the divider
 PYTHON_EXE ?= python3
 
-layout: $(BUILD)/layout/vco_core.gds
+layout: $(BUILD)/layout/vco_core.gds $(BUILD)/layout/vco_div2.gds
 
 $(BUILD)/layout/vco_core.gds $(BUILD)/layout/vco_trunks.sp &: layout/vco_core.py
 	$(PYTHON_EXE) layout/vco_core.py $(BUILD)/layout/vco_core.gds
+
+$(BUILD)/layout/vco_div2.gds: layout/vco_div2.py
+	$(PYTHON_EXE) layout/vco_div2.py $@
 
 layout-update: layout
 	cp $(BUILD)/layout/vco_trunks.sp design/vco_trunks.sp

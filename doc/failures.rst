@@ -100,3 +100,8 @@ Power-down bench time
 ---------------------
 
 The counter's kit cells could not be left out of the 50 us macro run, because an ngspice .if anywhere in the deck made the kit's models report undefined parameters (rrdl, cp1f). The counter therefore sits still in that run, with its clock parked, and its branch current is subtracted, which makes the run about 2.7 times slower (805 s at ff, 85 C).
+
+Drawn divider at ss
+-------------------
+
+The first drawing of vco_div2 ran every net on met2 tracks across the block and put 5 to 13 fF of wire on each inner node, and at ss, -40 C its qb node stuck near the rails. The schematic with 4 fF added on x, y, qb and clk read a ratio of 1.994, so the wire load was the cause. The redrawn block (19.8 by 14.4 um) carries 2.9 to 7.0 fF a node and divides at every corner (signoff/vco_div2.toml). It is still slow at ss: clocked by the buffer at 2.8 GHz its CLKDIV duty cycle is 36.8% at -40 C and 16.5% at 85 C, against 47.0% and 49.8% for the schematic (divider bench, ss). The macro's rows therefore still use the divider's schematic, and the devices are to be resized before the drawn divider takes its place.
