@@ -105,3 +105,8 @@ Drawn divider at ss
 -------------------
 
 The first drawing of vco_div2 ran every net on met2 tracks across the block and put 5 to 13 fF of wire on each inner node, and at ss, -40 C its qb node stuck near the rails. The schematic with 4 fF added on x, y, qb and clk read a ratio of 1.994, so the wire load was the cause. The redrawn block (19.8 by 14.4 um) carries 2.9 to 7.0 fF a node and divides at every corner (signoff/vco_div2.toml). It is still slow at ss: clocked by the buffer at 2.8 GHz its CLKDIV duty cycle is 36.8% at -40 C and 16.5% at 85 C, against 47.0% and 49.8% for the schematic (divider bench, ss). The macro's rows therefore still use the divider's schematic, and the devices are to be resized before the drawn divider takes its place.
+
+Drawn buffer at ss
+------------------
+
+A first drawing of vco_buffer (75.9 by 44.8 um, the two sides mirrored about the centre line with a shared met2 channel between the nfet and pfet rows) passed both DRC decks and LVS, but on its extraction CLK2G5 stopped toggling at ss, 1.62 V, 85 C. Probed at 36 to 40 ns, o2p swung only 0.47 to 1.43 V and o3p 0.02 to 0.69 V, with about 20 fF of wiring on each o2 node, 13 fF on o3p and 18 fF on o1. In the macro's bufstart bench at tt the extracted buffer gave 84.2% duty at 85 C against 50.5% for the schematic. The second and third stages need local wiring in li and met1 beside their devices, or larger devices, before the buffer can be drawn. The drawing is not part of the project yet, and the macro's rows use the buffer's schematic.
