@@ -151,7 +151,7 @@ Limitations
 
 - The largest device voltage at ff, 1.98 V and -40 C is over the 1.98 V limit, as described above (doc/failures.rst).
 - Supply pushing is over its 30 MHz/V stretch figure at ss.
-- The buffer and the divider are simulated as schematics with estimated wire loads. Only the core is drawn and extracted.
+- The buffer and the divider are simulated as schematics with estimated wire loads. Only the core is drawn and extracted in the macro's figures. The divider has a drawing of its own that passes DRC and LVS, but its extracted wiring slows CLKDIV at ss, so it is not used yet.
 - The coil is a lumped pi-model from the project's own inductor code. It is not drawn, and no field solver was run on it.
 - Phase noise is an estimate that leaves out the noise of a clocked circuit, which ngspice cannot simulate.
 - The kit's standard-cell netlists carry no junction areas, so the counter's share of the power-down current leaves out junction leakage.

@@ -60,6 +60,8 @@ The drawn core is 533.8 by 306.2 um (doc/vco_core.png). It passes the kit's KLay
 
 The device stress row is missed because the gate of an on bank switch rides its code line above VDD (doc/failures.rst), and it stands in signoff/pending. Supply pushing, a stretch row that gates nothing, is missed at ss.
 
+The divider is also drawn (layout/vco_div2.py, 19.8 by 14.4 um) and passes DRC, LVS and its ratio row on its own (`signoff run signoff/vco_div2.toml`). Its extracted wiring slows CLKDIV at ss, so the macro's rows still simulate the divider's schematic (doc/failures.rst). The buffer is not drawn.
+
 The datasheet is doc/datasheet.rst, with its characteristics table and plots drawn from the same run by `make plots`.
 
 ## Planted faults
@@ -122,5 +124,5 @@ One run of each bench, single-threaded, read from the file times of the sign-off
 | coil, coilgeom, counter, rtl | under 20 s | 1 to 3 |
 | flow (the counter through ORFS, 2 cores) | about 1 min | 1 |
 
-The spec check of signoff/himmel_tank.toml took 1344 s and its three planted faults 207 s, and .ci/run took 1648 s (27.5 minutes) on an 8-core machine. The power-down bench is the longest single run, because the counter's kit cells stay in its 50 us macro run. The coil search (`make coil`) takes about 100 s on one core, and `signoff run signoff/vco_core.toml` about 20 s.
+The spec check of signoff/himmel_tank.toml took 1344 s and its three planted faults 207 s, and .ci/run took 1648 s (27.5 minutes) on an 8-core machine. A second run on a clean clone of 3c1690b, with the drawn divider's configuration added, gave the same figures in 1632 s. The power-down bench is the longest single run, because the counter's kit cells stay in its 50 us macro run. The coil search (`make coil`) takes about 100 s on one core, and `signoff run signoff/vco_core.toml` about 20 s.
 
