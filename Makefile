@@ -26,10 +26,10 @@ PYTHON_EXE ?= python3
 
 layout: $(BUILD)/layout/vco_core.gds $(BUILD)/layout/vco_div2.gds
 
-$(BUILD)/layout/vco_core.gds $(BUILD)/layout/vco_trunks.sp &: layout/vco_core.py
+$(BUILD)/layout/vco_core.gds $(BUILD)/layout/vco_trunks.sp &: layout/vco_core.py layout/shapes.py
 	$(PYTHON_EXE) layout/vco_core.py $(BUILD)/layout/vco_core.gds
 
-$(BUILD)/layout/vco_div2.gds: layout/vco_div2.py
+$(BUILD)/layout/vco_div2.gds: layout/vco_div2.py layout/shapes.py
 	$(PYTHON_EXE) layout/vco_div2.py $@
 
 layout-update: layout
