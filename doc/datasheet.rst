@@ -133,7 +133,7 @@ Power-down and wake-up
 
 While PD is high the tail mirror, its pre-mirror, the bank's bias ladder and the buffer's self-bias are off, IBIAS is blocked and CLK2G5 is parked low. The counter's flip-flops are clocked from CLK_REF or PD, so the clock is parked high and CLK_REF may keep running. The power-down current adds the macro's current from a 50 us run to the synthesised counter's current from a run of its own with CLK_REF at 100 MHz. The kit's standard-cell netlists carry no junction areas, so the counter's junction leakage is left out.
 
-When PD falls, the tail bias settles within the 30 ns that the bench leaves before its 1 mV kick. The buffer's release leaves about 1.5 mV on the tank, which decays before the bias is up, and the tank then grows from what remains, so the wake-up figure starts from less than 1 mV. The counter counts CLK_REF rising edges from the release and raises CLK_OK at the 16th. A release can only make a falling edge on the parked-high clock, so the count is the same in either phase of CLK_REF.
+When PD falls, the tail bias settles within the 30 ns that the bench leaves before its 1 mV kick. The buffer's release leaves about 1.5 mV on the tank (system bench, ss, 85 C, extracted core), which decays before the bias is up, and the tank then grows from what remains, so the wake-up figure starts from less than 1 mV. The counter counts CLK_REF rising edges from the release and raises CLK_OK at the 16th. A release can only make a falling edge on the parked-high clock, so the count is the same in either phase of CLK_REF.
 
 .. image:: wakeup.png
    :width: 480

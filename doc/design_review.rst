@@ -155,7 +155,7 @@ The first circuit met every binding row on the schematic. Its netlists and bench
    * - R3-3
      - No figure counted the counter, and a 100 MHz CLK_REF kept switching its flip-flops' clock pins in power-down, about 17 uA by the Liberty tables against the 1 uA row.
      - serious
-     - The flip-flops are clocked from CLK_REF or PD, one or2 cell, so the clock is parked high in power-down. The power-down bench adds the synthesised counter's current, on the kit's cells from the macro's VDD with CLK_REF running through about 700 ohm, to the macro's. The counter's part was 8.9 nA at ff, 85 C (powerdown bench).
+     - The flip-flops are clocked from CLK_REF or PD, one or2 cell, so the clock is parked high in power-down. The power-down bench adds the synthesised counter's current, on the kit's cells from the macro's VDD with CLK_REF running through about 700 ohm, to the macro's. The counter's part was 8.9 nA at ff, 85 C (powerdown bench, extracted core, counter on the kit's cells).
      - powerdown_current row; tests/rtl bench (no gated edge in power-down)
    * - R3-5
      - The model was compared with a transient that still moved, and ten one-line changes to the model passed every test.

@@ -39,7 +39,7 @@ Attempts so far:
 2. Mid-supply bias at 0.43 VDD: 2.10 V, read while the bias was still settling.
 3. A ladder of 14 equal 1 kohm units holds the off nodes at 6/14 VDD and the on nodes at 1/14 VDD through nfet passes, settled within about 60 ns of release. On the schematic the off nodes then swing from -0.05 to 1.60 V, the on nodes sit at 0.07 to 0.17 V, and every drain, source and gate pair is at 1.88 V or less over 100 to 120 ns. The gate of an on switch still rides its code line about 45 mV above VDD, coupled from the tank through the switch gates into the bench's 1 kohm code driver, so gate to body reads about 2.02 V. On the extracted core it reads 2.10 V (stress bench, ff, -40 C), where the code lines also run under the tankp trunk.
 
-The row cannot be met with thin-oxide switches whose gates are driven to VDD. At ff the supply is 1.98 V, which equals the row's limit, so gate to body of an on switch starts at the limit and any ripple coupled onto its gate takes it over. A decoupling MIM on each code line would shrink the 45 to 120 mV of ripple but cannot remove it. A thick-oxide switch (nfet_g5v0d10v5, l = 0.5 um) is rated for the voltage, but an operating point at ss, 1.62 V, 85 C gives 582 ohm for 10 um against 108 ohm for the present nfet_01v8, so the same on resistance needs 5.4 times the width, and with it about 5.4 times the drain capacitance that each off slice leaves on the tank. That was not simulated in the bank. The row stays in signoff/pending with its best figure, 2.10 V (stress bench, extracted core).
+The row cannot be met with thin-oxide switches whose gates are driven to VDD. At ff the supply is 1.98 V, which equals the row's limit, so gate to body of an on switch starts at the limit and any ripple coupled onto its gate takes it over. A decoupling MIM on each code line would shrink the 45 to 120 mV of ripple but cannot remove it. A thick-oxide switch (nfet_g5v0d10v5, l = 0.5 um) is rated for the voltage, but an operating point of the two devices alone at ss, 1.62 V, 85 C, with 10 mV across them (a short deck run once, not kept as a bench), gives 582 ohm for 10 um against 108 ohm for the present nfet_01v8, so the same on resistance needs 5.4 times the width, and with it about 5.4 times the drain capacitance that each off slice leaves on the tank. That was not simulated in the bank. The row stays in signoff/pending with its best figure, 2.10 V (stress bench, extracted core).
 
 Tank swing with the larger tail
 -------------------------------
@@ -79,7 +79,7 @@ At ss, -40 C the tank frequency read 0.1% low 100 ns after start, because the sw
 Supply pushing at ss (stretch row)
 ----------------------------------
 
-Supply pushing at code 16 is 45 MHz/V at ss, 1.62 to 1.72 V, -40 C (pushing bench, schematic), against the stretch row's 30 MHz/V. It is 25 MHz/V at tt and 21 MHz/V at ff. No attempt has been made yet. The stretch row gates nothing.
+Supply pushing at code 16 is 45 MHz/V at ss, 1.62 to 1.72 V, -40 C (pushing bench, schematic), against the stretch row's 30 MHz/V. It is 25 MHz/V at tt and 21 MHz/V at ff. With the core drawn the same bench gives 106.9 MHz/V at ss, 7.8 MHz/V at tt and 1.8 MHz/V at ff (.ci/run of cc40b11, extracted core). The larger figure at ss was not probed further, and no attempt has been made yet. The stretch row gates nothing.
 
 Tail node at ss, -40 C
 ----------------------
@@ -94,19 +94,19 @@ model_frequency compared the model with a 24 ns transient that read 2351.4, 2352
 Clock gate parked low
 ---------------------
 
-A gate of CLK_REF and not PD makes a rising edge when PD falls in the high phase of CLK_REF. With that gate the counter bench's releases in the high phase gave CLK_OK at 148.1, 149.6 and 145.6 ns, under the 150 ns of counter_clk_ok (counter bench, tt). The gate is now CLK_REF or PD, which parks the clock high and can only make a falling edge at release.
+A gate of CLK_REF and not PD makes a rising edge when PD falls in the high phase of CLK_REF. With that gate the counter bench's releases in the high phase gave CLK_OK at 148.1, 149.6 and 145.6 ns, under the 150 ns of counter_clk_ok (counter bench on a copy with that gate, tt, logic with kit devices). The gate is now CLK_REF or PD, which parks the clock high and can only make a falling edge at release.
 
 Power-down bench time
 ---------------------
 
-The counter's kit cells could not be left out of the 50 us macro run, because an ngspice .if anywhere in the deck made the kit's models report undefined parameters (rrdl, cp1f). The counter therefore sits still in that run, with its clock parked, and its branch current is subtracted, which makes the run about 2.7 times slower (805 s at ff, 85 C).
+The counter's kit cells could not be left out of the 50 us macro run, because an ngspice .if anywhere in the deck made the kit's models report undefined parameters (rrdl, cp1f). The counter therefore sits still in that run, with its clock parked, and its branch current is subtracted, which makes the run about 2.7 times slower (805 s at ff, 85 C in the .ci/run of cc40b11, extracted core).
 
 Drawn divider at ss
 -------------------
 
-The first drawing of vco_div2 ran every net on met2 tracks across the block and put 5 to 13 fF of wire on each inner node, and at ss, -40 C its qb node stuck near the rails. The schematic with 4 fF added on x, y, qb and clk read a ratio of 1.994, so the wire load was the cause. The redrawn block (19.8 by 14.4 um) carries 2.9 to 7.0 fF a node and divides at every corner (signoff/vco_div2.toml). It is still slow at ss: clocked by the buffer at 2.8 GHz its CLKDIV duty cycle is 36.8% at -40 C and 16.5% at 85 C, against 47.0% and 49.8% for the schematic (divider bench, ss). The macro's rows therefore still use the divider's schematic, and the devices are to be resized before the drawn divider takes its place.
+The first drawing of vco_div2 ran every net on met2 tracks across the block and put 5 to 13 fF of wire on each inner node, and at ss, -40 C its qb node stuck near the rails. The schematic with 4 fF added on x, y, qb and clk read a ratio of 1.994, so the wire load was the cause. The redrawn block (19.8 by 14.4 um) carries 2.9 to 7.0 fF a node and divides at every corner (signoff/vco_div2.toml). It is still slow at ss: clocked by the buffer at 2.8 GHz its CLKDIV duty cycle is 36.8% at -40 C and 16.5% at 85 C, against 47.0% and 49.8% for the schematic (divider bench at ss, extracted divider against its schematic, buffer schematic). The macro's rows therefore still use the divider's schematic, and the devices are to be resized before the drawn divider takes its place.
 
 Drawn buffer at ss
 ------------------
 
-A first drawing of vco_buffer (75.9 by 44.8 um, the two sides mirrored about the centre line with a shared met2 channel between the nfet and pfet rows) passed both DRC decks and LVS, but on its extraction CLK2G5 stopped toggling at ss, 1.62 V, 85 C. Probed at 36 to 40 ns, o2p swung only 0.47 to 1.43 V and o3p 0.02 to 0.69 V, with about 20 fF of wiring on each o2 node, 13 fF on o3p and 18 fF on o1. In the macro's bufstart bench at tt the extracted buffer gave 84.2% duty at 85 C against 50.5% for the schematic. The second and third stages need local wiring in li and met1 beside their devices, or larger devices, before the buffer can be drawn. The drawing is not part of the project yet, and the macro's rows use the buffer's schematic.
+A first drawing of vco_buffer (75.9 by 44.8 um, the two sides mirrored about the centre line with a shared met2 channel between the nfet and pfet rows) passed both DRC decks and LVS, but on its extraction CLK2G5 stopped toggling at ss, 1.62 V, 85 C. Probed at 36 to 40 ns in a bench of the buffer alone on its extraction, o2p swung only 0.47 to 1.43 V and o3p 0.02 to 0.69 V, with about 20 fF of wiring on each o2 node, 13 fF on o3p and 18 fF on o1. In the macro's bufstart bench at tt, on a copy of the configuration with the buffer's layout, the extracted buffer gave 84.2% duty at 85 C against 50.5% for the schematic. The second and third stages need local wiring in li and met1 beside their devices, or larger devices, before the buffer can be drawn. The drawing is not part of the project yet, and the macro's rows use the buffer's schematic.
