@@ -2,12 +2,17 @@ import os
 import sys
 
 import klayout.db as db
+import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from himmel.coil import equations  # noqa: E402
+from himmel.coil.process import MET4, MET5  # noqa: E402
 from shapes import box, cuts, label, layer, layout, snap, tap
 
 # pair
-PFET_FINGER, PFET_FINGERS = 12.0, 24
-NFET_FINGER, NFET_FINGERS = 6.0, 20
+PFET_FINGER, PFET_FINGERS = 4.0, 72
+NFET_FINGER, NFET_FINGERS = 3.75, 32
+TANK_SPINE = (0.8, 20.0)
 PAIR_MIM = 20.0
 PAIR_RES = 20.0
 
@@ -148,10 +153,12 @@ class Row:
         # gates, contacted in runs of one net on the side the net is given
         self.gates = [x0 + SD + index * pitch for index in range(len(gates))]
         strap = {"top": (self.top + 0.25, self.top + 0.58), "bottom": (y0 - 0.58, y0 - 0.25)}
+        def on(net, side):
+            return sides.get(net) in (side, "both")
+
         for index, (left, net) in enumerate(zip(self.gates, gates)):
-            side = sides.get(net)
-            low = strap["bottom"][0] if side == "bottom" else y0 - 0.13
-            high = strap["top"][1] if side == "top" else self.top + 0.13
+            low = strap["bottom"][0] if on(net, "bottom") else y0 - 0.13
+            high = strap["top"][1] if on(net, "top") else self.top + 0.13
             box(cell, "poly", left, low, left + length, high)
         runs = []
         for index, net in enumerate(gates):
@@ -159,18 +166,19 @@ class Row:
                 runs[-1][2] = index
             elif sides.get(net):
                 runs.append([net, index, index])
-        self.buses = {}
+        self.buses, self.lower = {}, {}
         for side in ("top", "bottom"):
-            nets = {net for net, first, last in runs if sides[net] == side}
+            nets = {net for net, first, last in runs if on(net, side)}
             if not nets:
                 continue
             low, high = strap[side]
             box(cell, "npc", self.gates[0] - 0.1, low - 0.07, self.gates[-1] + length + 0.1, high + 0.07)
             for net in nets - {"dummy"}:
-                self.buses[net] = (low + 0.02, high - 0.02)
+                found = self.lower if side == "bottom" and sides[net] == "both" else self.buses
+                found[net] = (low + 0.02, high - 0.02)
                 box(cell, "m1", x0, low + 0.02, self.right, high - 0.02)
-        for net, first, last in runs:
-            low, high = strap[sides[net]]
+        for net, first, last, side in [run + [side] for run in runs for side in ("top", "bottom") if on(run[0], side)]:
+            low, high = strap[side]
             left, right = self.gates[first], self.gates[last] + length
             box(cell, "poly", left - 0.06, low, right + 0.06, high)
             middle = [gate + length / 2 for gate in self.gates[first:last + 1]]
@@ -341,13 +349,14 @@ EDGE = CENTRE + FIXED_COLUMN + (len(ORDER) + 2) * PITCH
 # trunks on met4 and met5, tankp above the band
 for sign in (1, -1):
     box(top, "m4", -EDGE, sign * LOW, EDGE, sign * HIGH)
-    box(top, "m5", -EDGE, sign * LOW, EDGE, sign * HIGH)
-    spans = [(-CENTRE + 1.0, -14.0), (14.0, CENTRE - 1.0)]
+    # met5 stops 1.6 um short of the other net's spine, which crosses here over met4 alone
+    slot = sorted((sign * (TANK_SPINE[0] - 1.6), sign * (TANK_SPINE[1] + 1.6)))
+    box(top, "m5", -EDGE, sign * LOW, slot[0], sign * HIGH)
+    box(top, "m5", slot[1], sign * LOW, EDGE, sign * HIGH)
+    spans = [(-CENTRE + 1.0, -TANK_SPINE[1] - 2.0), (TANK_SPINE[1] + 2.0, CENTRE - 1.0)]
     spans += [(x + 0.5, x + PITCH - 0.5) if side > 0 else (x - PITCH + 0.5, x - 0.5) for x, side in columns]
     for x1, x2 in spans:
         cuts(top, "via4", 0.8, 0.8, x1, sign * (LOW + 2.0), x2, sign * (LOW + 9.0))
-label(top, "m5", "tankp", 0, (LOW + HIGH) / 2)
-label(top, "m5", "tankn", 0, -(LOW + HIGH) / 2)
 
 # fixed MIM pair, each under its own top-plate trunk with the bottom plate reaching the other
 for side in (1, -1):
@@ -366,72 +375,172 @@ for bit, (low, high) in enumerate(CODE_LINE):
     label(top, "m2", f"code{bit}", -EDGE + 1.0, (low + high) / 2)
 tap(top, "p", -EDGE, TAP_ROW[0], EDGE, TAP_ROW[1])
 
-# pfet pair, dc cross-coupled: finger pairs ABBA around shared drains, a dummy at each end
+# pair: four rows a block, ABBA from the top, each row one device with its fingers contacted at both ends
+PAIR_GAP = 3.0
 
 
-def pair_gates(units, a_gate, b_gate, a_drain, b_drain, source):
-    pattern = ["a", "b", "b", "a"] * (units // 2)
-    gates, drains = ["dummy"], [source, source]
-    for unit in pattern:
-        gate, drain = (a_gate, a_drain) if unit == "a" else (b_gate, b_drain)
-        gates += [gate, gate]
-        drains += [drain, source]
-    return gates + ["dummy"], drains + [source]
+def pair_block(kind, finger, per_row, devices, top_edge, drain_low):
+    """Rows of one device each, ABBA downwards from top_edge. devices: (drain, gate, source) for A and B.
+    drain_low[row] puts that row's drain bus in the lower half. Returns the rows and their nets."""
+    rows = []
+    for index, which in enumerate((0, 1, 1, 0)):
+        drain, gate, source = devices[which]
+        y0 = top_edge - (index + 1) * finger - index * PAIR_GAP
+        lower, upper = (y0 + 0.25, y0 + finger / 2 - 0.2), (y0 + finger / 2 + 0.2, y0 + finger - 0.25)
+        buses = {drain: lower if drain_low[index] else upper, source: upper if drain_low[index] else lower}
+        gates = ["dummy"] + [gate] * per_row + ["dummy"]
+        drains = [source, source] + [drain, source] * (per_row // 2) + [source]
+        width = len(gates) * (0.15 + SD) + SD
+        row = Row(top, -width / 2, y0, finger, 0.15, gates, drains, kind, buses, {gate: "both", "dummy": "top"})
+        row.drain, row.gate, row.source = drain, gate, source
+
+        # drain bus up to a met4 strap over the row
+        low, high = buses[drain]
+        box(top, "m3", row.x0 + 0.2, low, row.right - 0.2, high)
+        cuts(top, "via2", 0.2, 0.2, row.x0 + 0.4, low + 0.1, row.right - 0.4, high - 0.1)
+        cuts(top, "via3", 0.2, 0.2, row.x0 + 0.4, low + 0.1, row.right - 0.4, high - 0.1)
+        box(top, "m4", row.x0 - 0.3, y0 - 1.0, row.right + 0.3, row.top + 1.0)
+        row.drain_bus, row.source_bus = (low, high), buses[source]
+
+        # spine of the drain's net over the row
+        left = -TANK_SPINE[1] if drain == "tankp" else TANK_SPINE[0]
+        cuts(top, "via4", 0.8, 0.8, max(left + 0.31, row.x0 - 0.1), y0 - 0.7, min(left + TANK_SPINE[1] - TANK_SPINE[0] - 0.31, row.right + 0.1), row.top + 0.7)
+        rows.append(row)
+    return rows
 
 
-gates, drains = pair_gates(PFET_FINGERS // 2, "tankn", "tankp", "tankp", "tankn", "vdd")
-width = len(gates) * (0.15 + SD) + SD
-py = HIGH + 4.0
-pbus = {"vdd": (py + 0.6, py + 3.8), "tankn": (py + 4.4, py + 7.6), "tankp": (py + 8.2, py + 11.4)}
-prow = Row(top, -width / 2, py, PFET_FINGER, 0.15, gates, drains, "p", pbus, {"tankn": "top", "tankp": "bottom", "dummy": "top"})
-box(top, "nwell", prow.x0 - 2.2, py - 0.4, prow.right + 2.2, py + PFET_FINGER + 0.4)
-for x in (prow.x0 - 1.8, prow.right + 0.8):
-    tap(top, "n", x, py, x + 1.0, py + PFET_FINGER)
-    box(top, "m2", x, pbus["vdd"][0], x + 1.0, pbus["vdd"][1])
-    cuts(top, "via", 0.15, 0.17, x + 0.15, pbus["vdd"][0] + 0.1, x + 0.85, pbus["vdd"][1] - 0.1)
-box(top, "m2", prow.x0 - 1.8, pbus["vdd"][0], prow.right + 1.8, pbus["vdd"][1])
+def ring(x1, y1, x2, y2):
+    """A substrate tap ring 0.6 wide round the given box, its li and met1 unbroken at the corners."""
+    sides = [(x1 - 0.6, y2, x2 + 0.6, y2 + 0.6), (x1 - 0.6, y1 - 0.6, x2 + 0.6, y1),
+             (x1 - 0.6, y1, x1, y2), (x2, y1, x2 + 0.6, y2)]
+    for left, low, right, high in sides:
+        box(top, "tap", left, low, right, high)
+        box(top, "psdm", left - 0.125, low - 0.125, right + 0.125, high + 0.125)
+        cuts(top, "licon", 0.17, 0.17, left + 0.12, low + 0.12, right - 0.12, high - 0.12)
+        cuts(top, "mcon", 0.17, 0.19, left + 0.12, low + 0.12, right - 0.12, high - 0.12)
+    for metal, inset in (("li", 0.04), ("m1", 0.02)):
+        box(top, metal, x1 - 0.6 + inset, y2 + inset, x2 + 0.6 - inset, y2 + 0.6 - inset)
+        box(top, metal, x1 - 0.6 + inset, y1 - 0.6 + inset, x2 + 0.6 - inset, y1 - inset)
+        box(top, metal, x1 - 0.6 + inset, y1 - 0.6 + inset, x1 - inset, y2 + 0.6 - inset)
+        box(top, metal, x2 + inset, y1 - 0.6 + inset, x2 + 0.6 - inset, y2 + 0.6 - inset)
 
-# nfet pair, gates coupled across
-gates, drains = pair_gates(NFET_FINGERS // 2, "gaten1", "gaten2", "tankp", "tankn", "tail")
-width = len(gates) * (0.15 + SD) + SD
-ny = -HIGH - 4.0 - NFET_FINGER
-nbus = {"tail": (ny + 0.3, ny + 1.8), "tankp": (ny + 2.25, ny + 3.75), "tankn": (ny + 4.2, ny + 5.7)}
-nrow = Row(top, -width / 2, ny, NFET_FINGER, 0.15, gates, drains, "n", nbus, {"gaten1": "top", "gaten2": "bottom", "dummy": "top"})
-for x in (nrow.x0 - 1.8, nrow.right + 0.8):
-    tap(top, "p", x, ny, x + 1.0, ny + NFET_FINGER)
 
-# drain stripes on met3 from the pfet row through both trunks to the nfet row
-STRIPES = {"tankp": [-6.5, -1.3, 1.3, 6.5], "tankn": [-9.1, -3.9, 3.9, 9.1]}
-for net, centres in STRIPES.items():
-    sign = 1 if net == "tankp" else -1
-    for x in centres:
-        bottom = ny - 0.9
-        if (net == "tankn" and x < 0) or (net == "tankp" and x > 0):
-            bottom = ny - 6.0
-        box(top, "m3", x - 0.6, bottom, x + 0.6, py + PFET_FINGER + 0.9)
-        cuts(top, "via3", 0.2, 0.2, x - 0.45, sign * (HIGH - 7.0), x + 0.45, sign * (HIGH - 0.8))
-        for bus in (pbus[net], nbus[net]):
-            cuts(top, "via2", 0.2, 0.2, x - 0.45, bus[0] + 0.15, x + 0.45, bus[1] - 0.15)
-        gate_bus = prow.buses["tankn" if net == "tankn" else "tankp"]
-        middle = (gate_bus[0] + gate_bus[1]) / 2
-        stack(top, "m1", "m3", x - 0.4, middle - 0.1, x + 0.4, middle + 0.1)
+# pfet pair above the band
+pfet_top = HIGH + 5.0 + 4 * PFET_FINGER + 3 * PAIR_GAP
+prows = pair_block("p", PFET_FINGER, PFET_FINGERS // 2, [("tankp", "tankn", "vdd"), ("tankn", "tankp", "vdd")],
+                   pfet_top, [True, False, True, False])
+px0, pright = prows[0].x0, prows[0].right
 
-# gate coupling MIMs below the nfet pair, top plates out to the gate buses and bias resistors
-MIM_TOP = ny - 5.0
-for side, net, gate_bus in ((-1, "gaten1", nrow.buses["gaten1"]), (1, "gaten2", nrow.buses["gaten2"])):
+# cross-coupled gates: each gap's inner buses hop on met3 into the neighbouring row of their net
+for upper, lower in ((prows[0], prows[1]), (prows[2], prows[3])):
+    down = upper.lower[upper.gate]
+    up = lower.buses[lower.gate]
+    for index in range(int((pright - px0 - 2.0) / 2.0) + 1):
+        x = px0 + 1.0 + 2.0 * index
+        middle = sum(down) / 2
+        stack(top, "m1", "m3", x - 0.2, middle - 0.1, x + 0.2, middle + 0.1)
+        box(top, "m3", x - 0.2, lower.drain_bus[1] - 0.3, x + 0.2, middle + 0.1)
+        x += 1.0
+        middle = sum(up) / 2
+        stack(top, "m1", "m3", x - 0.2, middle - 0.1, x + 0.2, middle + 0.1)
+        box(top, "m3", x - 0.2, middle - 0.1, x + 0.2, upper.drain_bus[0] + 0.3)
+
+# rows 1 and 2 share their inner gate buses; each row's buses meet at its ends
+box(top, "m1", px0, prows[2].buses["tankp"][0], pright, prows[1].lower["tankp"][1])
+for row in prows:
+    for x in (row.x0 - 0.8, row.right + 0.5):
+        box(top, "m1", x, row.lower[row.gate][0], x + 0.3, row.buses[row.gate][1])
+        box(top, "m1", min(x, row.x0), row.lower[row.gate][0], max(x + 0.3, row.right), row.lower[row.gate][1])
+        box(top, "m1", min(x, row.x0), row.buses[row.gate][0], max(x + 0.3, row.right), row.buses[row.gate][1])
+
+# supply: source buses out to bars over the n-taps, and a bar along the top
+pfet_bottom = prows[3].y0
+for row in prows:
+    box(top, "m2", px0 - 2.0, row.source_bus[0], pright + 2.0, row.source_bus[1])
+pbus = {"vdd": (pfet_top + 1.0, pfet_top + 1.8)}
+for x in (px0 - 2.0, pright + 1.2):
+    tap(top, "n", x, pfet_bottom, x + 0.8, pfet_top)
+    box(top, "m2", x, pfet_bottom, x + 0.8, pbus["vdd"][1])
+    cuts(top, "via", 0.15, 0.17, x + 0.2, pfet_bottom + 0.2, x + 0.6, pfet_top - 0.2)
+box(top, "m2", px0 - 2.0, pbus["vdd"][0], pright + 2.0, pbus["vdd"][1])
+box(top, "nwell", px0 - 2.4, pfet_bottom - 1.0, pright + 2.4, pfet_top + 1.0)
+PAIR_RING = (px0 - 3.4, pright + 3.4)
+ring(PAIR_RING[0], pfet_bottom - 2.0, PAIR_RING[1], pbus["vdd"][1] + 0.8)
+pfet_ring_top = pbus["vdd"][1] + 1.4
+
+# nfet pair below the band
+nfet_top = -HIGH - 5.0
+nrows = pair_block("n", NFET_FINGER, NFET_FINGERS // 2, [("tankp", "gaten1", "tail"), ("tankn", "gaten2", "tail")],
+                   nfet_top, [False, True, False, True])
+nx0, nright = nrows[0].x0, nrows[0].right
+nfet_bottom = nrows[3].y0
+
+# gates: gaten1 rows meet at a bar on the right, gaten2 rows on the left
+box(top, "m1", nx0, nrows[2].buses["gaten2"][0], nright, nrows[1].lower["gaten2"][1])
+gate_bar = {"gaten1": nright + 0.5, "gaten2": nx0 - 0.8}
+for net, rows in (("gaten1", (nrows[0], nrows[3])), ("gaten2", (nrows[1], nrows[2]))):
+    x = gate_bar[net]
+    box(top, "m1", x, rows[-1].lower[net][0], x + 0.3, rows[0].buses[net][1])
+    for row in rows:
+        for bus in (row.buses[net], row.lower[net]):
+            box(top, "m1", min(x, row.x0), bus[0], max(x + 0.3, row.right), bus[1])
+
+# tail: source buses out to bars at both ends and a bus along the bottom
+nbus = {"tail": (nfet_bottom - 1.9, nfet_bottom - 1.1)}
+for row in nrows:
+    box(top, "m2", nx0 - 2.3, row.source_bus[0], nright + 2.3, row.source_bus[1])
+for x in (nx0 - 2.3, nright + 1.5):
+    box(top, "m2", x, nbus["tail"][0], x + 0.8, nfet_top)
+box(top, "m2", nx0 - 2.3, nbus["tail"][0], nright + 2.3, nbus["tail"][1])
+ring(nx0 - 3.0, nbus["tail"][0] - 0.8, nright + 3.0, nfet_top + 1.0)
+nrow = nrows[0]
+nfet_ring_bottom = nbus["tail"][0] - 1.4
+
+# ring ties up and down to the tap row under the band, on met1
+for x in (PAIR_RING[0] - 0.3, PAIR_RING[1] + 0.3):
+    box(top, "m1", x - 0.28, TAP_ROW[0] + 0.1, x + 0.28, pfet_bottom - 2.0)
+for x in (nx0 - 3.3, nright + 3.3):
+    box(top, "m1", x - 0.28, nfet_top + 1.0, x + 0.28, TAP_ROW[1] - 0.1)
+
+# spines on met5 from the landing over the pfet pair down to the nfet pair, through the other net's trunk slot
+MIM_TOP = nfet_ring_bottom - 4.0
+TANK_SPINE_BOTTOM = MIM_TOP + 0.4
+for net, sign in (("tankp", -1), ("tankn", 1)):
+    x1, x2 = sorted((sign * TANK_SPINE[0], sign * TANK_SPINE[1]))
+    box(top, "m5", x1, TANK_SPINE_BOTTOM, x2, pfet_ring_top)
+    label(top, "m5", net, (x1 + x2) / 2, pfet_ring_top - 1.0)
+    # into its own trunk's met4
+    band = (LOW, HIGH) if net == "tankp" else (-HIGH, -LOW)
+    cuts(top, "via4", 0.8, 0.8, x1 + 0.31, band[0] + 0.5, x2 - 0.31, band[1] - 0.5)
+LANDING = pfet_ring_top
+
+# gate coupling MIMs under the spines: gaten2 to tankp on the left, gaten1 to tankn on the right
+for side, net in ((-1, "gaten2"), (1, "gaten1")):
     x = 1.5 if side > 0 else -1.5 - PAIR_MIM
     mim(top, x, MIM_TOP - PAIR_MIM, PAIR_MIM)
+
+    # bottom plate up to the spine
+    near, far = sorted((side * 1.0, side * TANK_SPINE[1]))
+    box(top, "m3", near, MIM_TOP, far, MIM_TOP + 2.6)
+    box(top, "m4", near, MIM_TOP + 0.8, far, MIM_TOP + 2.6)
+    cuts(top, "via3", 0.2, 0.2, near + 0.2, MIM_TOP + 1.0, far - 0.2, MIM_TOP + 2.4)
+    cuts(top, "via4", 0.8, 0.8, near + 0.4, MIM_TOP + 0.8, far - 0.4, MIM_TOP + 2.6)
+
+    # top plate, gate bar and bias resistor meet at a riser
     riser = side * 24.0
     box(top, "m4", side * 1.5 + side * PAIR_MIM, MIM_TOP - 11.0, riser + side * 0.65, MIM_TOP - 9.0)
     cuts(top, "via3", 0.2, 0.2, riser - 0.4, MIM_TOP - 10.8, riser + 0.4, MIM_TOP - 9.2)
-    middle = (gate_bus[0] + gate_bus[1]) / 2
-    box(top, "m1", nrow.x0 if side < 0 else nrow.right, gate_bus[0], riser, gate_bus[1])
-    stack(top, "m1", "m3", riser - 0.3, middle - 0.1, riser + 0.3, middle + 0.1)
+    bar = gate_bar[net] + 0.15
+    line_y = (nfet_ring_bottom - 1.0, nfet_ring_bottom - 0.4)
+    lowest = (nrows[3] if net == "gaten1" else nrows[2]).lower[net]
+    middle = sum(lowest) / 2
+    stack(top, "m1", "m3", bar - 0.1, middle - 0.1, bar + 0.1, middle + 0.1)
+    box(top, "m3", bar - 0.25, line_y[0], bar + 0.25, middle + 0.1)
+    box(top, "m3", min(bar, riser) - 0.25, line_y[0], max(bar, riser) + 0.25, line_y[1])
     heads = resistor(top, riser - 0.175, MIM_TOP - PAIR_MIM - 17.16, PAIR_RES)
     low, high = heads[1][1], heads[1][3]
     stack(top, "m1", "m3", riser - 0.145, low + 0.3, riser + 0.145, high - 0.3)
-    box(top, "m3", riser - 0.6, low + 0.2, riser + 0.6, middle + 0.3)
-    low, high = heads[0][1], heads[0][3]
+    box(top, "m3", riser - 0.6, low + 0.2, riser + 0.6, line_y[1])
 VBN_LINE = (heads[0][1] + 0.5, heads[0][1] + 1.5)
 box(top, "m1", -24.0, VBN_LINE[0], 24.0, VBN_LINE[1])
 
@@ -531,13 +640,8 @@ for x in (-25.5, 25.5):
     for low, high in (pbus["vdd"], line("vdd")):
         cuts(top, "via2", 0.2, 0.2, x - 1.35, low + 0.15, x + 1.35, high - 0.15)
 
-# nfet pair p-taps up to the tap row
-for x in (nrow.x0 - 1.3, nrow.right + 1.3):
-    cuts(top, "via", 0.15, 0.17, x - 0.075, ny + 2.6, x + 0.075, ny + 5.5)
-    box(top, "m2", x - 0.3, ny + 2.5, x + 0.3, TAP_ROW[1] - 0.1)
-
 # tail capacitor above the pfet pair, fed from the nfet pair's sources on met3
-low = py + PFET_FINGER + 6.0
+low = pfet_ring_top + 3.0
 mim(top, -TAIL_MIM / 2, low, TAIL_MIM)
 box(top, "m3", -1.0, low + TAIL_MIM, 1.0, line("vss")[1])
 cuts(top, "via2", 0.2, 0.2, -0.85, line("vss")[0] + 0.15, 0.85, line("vss")[1] - 0.15)
@@ -547,7 +651,6 @@ for side in (-1, 1):
     cuts(top, "via2", 0.2, 0.2, side * 16.15, nbus["tail"][0] + 0.15, side * 17.85, nbus["tail"][1] - 0.15)
     box(top, "m4", side * 15.8, low - 3.0, side * 18.2, low)
     cuts(top, "via3", 0.2, 0.2, side * 16.15, low - 2.8, side * 17.85, low - 1.65)
-    cuts(top, "via", 0.15, 0.17, x - 0.075, TAP_ROW[0] + 0.2, x + 0.075, TAP_ROW[1] - 0.2)
 
 # bank bias block beyond the right end of the bank
 LADDER = ["vdd"] + [f"top{index}" for index in range(1, 8)] + ["vmid"] + [f"mid{index}" for index in range(1, 5)] + ["vlow", "bottom"]
@@ -618,14 +721,50 @@ label(top, "m2", "vdd", 0, sum(line("vdd")) / 2)
 label(top, "m2", "vss", 0, -sum(line("vss")) / 2)
 label(top, "m2", "pd", 0, -sum(line("pd")) / 2)
 
-# tank trunks: lengths and the lumped netlist
-to_pair = sum(map(abs, STRIPES["tankp"])) / len(STRIPES["tankp"])
+# tank wiring: resistance and inductance from the landing, lumped for the netlist
+# sheet resistances are the kit's typical figures in ohm a square
+SHEET = {"m1": 0.124, "m3": 0.046, "m4": 0.046, "m5": 0.0275, "poly": 48.2}
+spine_width = TANK_SPINE[1] - TANK_SPINE[0]
 to_bank = CENTRE
 bank_half = EDGE - CENTRE
-# the pair sits under the taps; the two bank halves share the load, each spread evenly along its trunk
-lumped = to_pair + (to_bank + bank_half / 3) / 2
-print(f"trunk width {TRUNK_WIDTH:.1f} um on met4 and met5 in parallel, a side")
-print(f"tap to pair {to_pair:.1f} um, tap to bank {to_bank:.1f} um, bank half {bank_half:.1f} um, lumped {lumped:.1f} um")
+trunk_run = (to_bank + bank_half / 3) / 2
+
+
+def drain_path(row):
+    """Landing to a row's drains: spine down to the row, half its strap, and its met1 strips."""
+    spine = (LANDING - (row.y0 + row.top) / 2) / spine_width * SHEET["m5"]
+    strap = (row.right - row.x0) / 2 / (row.top - row.y0 + 2.0) / 3 * SHEET["m4"]
+    strips = len(row.centres) // 2
+    strip = (row.top - row.y0) / 2 / 0.26 / 2 * SHEET["m1"] / strips
+    return spine + strap + strip
+
+
+def gate_resistance(finger, fingers):
+    """Fingers contacted at both ends: a twelfth of a finger's poly, the fingers in parallel."""
+    return SHEET["poly"] * finger / 0.15 / 12 / fingers
+
+
+def loop_inductance(first, second, width, thickness):
+    """Partial inductance of a go and return pair of straight segments, from himmel/coil's segment sums."""
+    starts = np.array([first[0], second[0]]) * 1e-6
+    ends = np.array([first[1], second[1]]) * 1e-6
+    return float(np.sum(equations.inductance_matrix(starts, ends, width * 1e-6, thickness)))
+
+
+spine_loop = loop_inductance(((-sum(TANK_SPINE) / 2, LANDING), (-sum(TANK_SPINE) / 2, 0.0)),
+                             ((sum(TANK_SPINE) / 2, 0.0), (sum(TANK_SPINE) / 2, LANDING)), spine_width, MET5.thickness)
+middle = (LOW + HIGH) / 2
+run = to_bank + bank_half / 3
+trunk_loop = loop_inductance(((0.0, middle), (-run, middle)), ((-run, -middle), (0.0, -middle)),
+                             TRUNK_WIDTH, MET5.height + MET5.thickness - MET4.height) / 2
+print(f"landing {LANDING:.1f} um above the band centre, spines {spine_width:.1f} um of met5")
+for name, rows in (("pfet", prows), ("nfet", nrows)):
+    figures = ", ".join(f"{drain_path(row):.3f}" for row in rows)
+    print(f"landing to {name} drains, rows from the top: {figures} ohm")
+print(f"trunk {TRUNK_WIDTH:.1f} um on met4 and met5, to bank {to_bank:.1f} um, bank half {bank_half:.1f} um, lumped {trunk_run:.1f} um")
+gates = {"pfet": gate_resistance(PFET_FINGER, PFET_FINGERS), "nfet": gate_resistance(NFET_FINGER, NFET_FINGERS)}
+print("gate resistance a device: " + ", ".join(f"{name} {value:.2f} ohm" for name, value in gates.items()))
+print(f"loop inductance: spines {spine_loop * 1e12:.1f} pH, trunks {trunk_loop * 1e12:.1f} pH")
 size = top.dbbox()
 print(f"core {size.width():.1f} x {size.height():.1f} um")
 
@@ -635,11 +774,14 @@ layout.write(out)
 with open(os.path.join(os.path.dirname(out), "vco_trunks.sp"), "w") as netlist:
     netlist.write("* generated by layout/vco_core.py (make layout), do not edit\n")
     netlist.write(".subckt vco_trunks coilp coiln tankp tankn\n")
-    netlist.write("* trunk_scale lets the margin bench shorten the trunks to see the core alone\n")
-    netlist.write(".param trunk_scale=1\n\n")
-    netlist.write(f"* tap to pair plus half of the run to the bank and a third of a bank half, {TRUNK_WIDTH:g} um wide\n")
+    netlist.write("* trunk_scale lets the margin bench shorten the wiring to see the core alone\n")
+    netlist.write(".param trunk_scale=1\n")
+    netlist.write(f"* gate resistance a device, not carried: pfet {gates['pfet']:.2f} ohm, nfet {gates['nfet']:.2f} ohm\n")
     for side in ("p", "n"):
+        netlist.write(f"\n* tank{side}: spine from the landing to the band centre, then the trunk run lumped for the bank\n")
+        netlist.write(f"rspine{side} coil{side} spine{side} sky130_fd_pr__res_generic_m5 w={spine_width:g} l={{{LANDING:.2f}*trunk_scale}}\n")
         for metal in ("m4", "m5"):
-            netlist.write(f"r{metal}{side} coil{side} tank{side} sky130_fd_pr__res_generic_{metal} "
-                          f"w={TRUNK_WIDTH:g} l={{{lumped:.2f}*trunk_scale}}\n")
+            netlist.write(f"r{metal}{side} spine{side} trunk{side} sky130_fd_pr__res_generic_{metal} "
+                          f"w={TRUNK_WIDTH:g} l={{{trunk_run:.2f}*trunk_scale}}\n")
+        netlist.write(f"l{side} trunk{side} tank{side} {{{(spine_loop + trunk_loop) / 2:.4e}*trunk_scale}}\n")
     netlist.write(".ends vco_trunks\n")
