@@ -2,7 +2,7 @@
 .include ../design/coil.sp
 .include ../design/vco_trunks.sp
 .include fixtures.inc
-.param vdd=1.8 beol_skew=0 code=31 ion=1
+.param vdd=1.8 beol_skew=0 code=31 ion=1 wiring_r=1
 
 vdd vdd 0 {vdd}
 xibias ibias vdd 0 bench_ibias
@@ -10,7 +10,7 @@ xcode code0 code1 code2 code3 code4 0 bench_code
 vpd pd 0 0
 
 xcoil coilp coiln 0 coil
-xtrunks coilp coiln tankp tankn vco_trunks
+xtrunks coilp coiln tankp tankn vco_trunks wiring_r={wiring_r}
 xcore tankp tankn ibias code0 code1 code2 code3 code4 pd vdd 0 vco_core
 
 * buffer input

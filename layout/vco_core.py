@@ -10,8 +10,8 @@ from himmel.coil.process import MET4, MET5  # noqa: E402
 from shapes import box, cuts, label, layer, layout, snap, tap
 
 # pair
-PFET_FINGER, PFET_FINGERS = 4.0, 72
-NFET_FINGER, NFET_FINGERS = 3.75, 32
+PFET_FINGER, PFET_FINGERS = 2.0, 144
+NFET_FINGER, NFET_FINGERS = 2.0, 60
 TANK_SPINE = (0.8, 20.0)
 PAIR_MIM = 20.0
 PAIR_RES = 20.0
@@ -124,7 +124,7 @@ def small_row(cell, x, edge, devices, tracks, down):
 class Row:
     """One diffusion strip of gate fingers. Source and drain strips reach met1, and each joins the met2 bus of its net."""
 
-    def __init__(self, cell, x0, y0, width, length, gates, drains, kind, buses, sides):
+    def __init__(self, cell, x0, y0, width, length, gates, drains, kind, buses, sides, contacts=1):
         self.cell, self.x0, self.y0, self.width, self.length = cell, x0, y0, width, length
         self.pitch = length + SD
         self.right = x0 + len(gates) * self.pitch + SD
@@ -152,7 +152,8 @@ class Row:
 
         # gates, contacted in runs of one net on the side the net is given
         self.gates = [x0 + SD + index * pitch for index in range(len(gates))]
-        strap = {"top": (self.top + 0.25, self.top + 0.58), "bottom": (y0 - 0.58, y0 - 0.25)}
+        reach = 0.58 + 0.36 * (contacts - 1)
+        strap = {"top": (self.top + 0.25, self.top + reach), "bottom": (y0 - reach, y0 - 0.25)}
         def on(net, side):
             return sides.get(net) in (side, "both")
 
@@ -183,9 +184,11 @@ class Row:
             box(cell, "poly", left - 0.06, low, right + 0.06, high)
             middle = [gate + length / 2 for gate in self.gates[first:last + 1]]
             for centre in middle:
-                box(cell, "licon", centre - 0.085, low + 0.08, centre + 0.085, high - 0.08)
-                if net != "dummy":
-                    box(cell, "mcon", centre - 0.085, low + 0.08, centre + 0.085, high - 0.08)
+                for step in range(contacts):
+                    bottom = low + 0.08 + 0.36 * step
+                    box(cell, "licon", centre - 0.085, bottom, centre + 0.085, bottom + 0.17)
+                    if net != "dummy":
+                        box(cell, "mcon", centre - 0.085, bottom, centre + 0.085, bottom + 0.17)
             if net == "dummy":
                 # tie the end dummy's gate to its outer source strip in li
                 outer = self.centres[0] if first == 0 else self.centres[-1]
@@ -375,23 +378,24 @@ for bit, (low, high) in enumerate(CODE_LINE):
     label(top, "m2", f"code{bit}", -EDGE + 1.0, (low + high) / 2)
 tap(top, "p", -EDGE, TAP_ROW[0], EDGE, TAP_ROW[1])
 
-# pair: four rows a block, ABBA from the top, each row one device with its fingers contacted at both ends
+# pair: rows of one device each, common-centroid from the top, fingers contacted at both ends
 PAIR_GAP = 3.0
 
 
-def pair_block(kind, finger, per_row, devices, top_edge, drain_low):
-    """Rows of one device each, ABBA downwards from top_edge. devices: (drain, gate, source) for A and B.
-    drain_low[row] puts that row's drain bus in the lower half. Returns the rows and their nets."""
+def pair_block(kind, finger, per_row, devices, top_edge, pattern):
+    """Rows downwards from top_edge in the order of pattern, a string of A and B. devices: (drain, gate,
+    source) for A and B. Alternate rows take their drain bus in the lower half, next to the row below."""
     rows = []
-    for index, which in enumerate((0, 1, 1, 0)):
-        drain, gate, source = devices[which]
+    for index, which in enumerate(pattern):
+        drain, gate, source = devices["AB".index(which)]
+        drain_low = index % 2 == 0
         y0 = top_edge - (index + 1) * finger - index * PAIR_GAP
         lower, upper = (y0 + 0.25, y0 + finger / 2 - 0.2), (y0 + finger / 2 + 0.2, y0 + finger - 0.25)
-        buses = {drain: lower if drain_low[index] else upper, source: upper if drain_low[index] else lower}
+        buses = {drain: lower if drain_low else upper, source: upper if drain_low else lower}
         gates = ["dummy"] + [gate] * per_row + ["dummy"]
         drains = [source, source] + [drain, source] * (per_row // 2) + [source]
         width = len(gates) * (0.15 + SD) + SD
-        row = Row(top, -width / 2, y0, finger, 0.15, gates, drains, kind, buses, {gate: "both", "dummy": "top"})
+        row = Row(top, -width / 2, y0, finger, 0.15, gates, drains, kind, buses, {gate: "both", "dummy": "top"}, contacts=2)
         row.drain, row.gate, row.source = drain, gate, source
 
         # drain bus up to a met4 strap over the row
@@ -426,38 +430,50 @@ def ring(x1, y1, x2, y2):
 
 
 # pfet pair above the band
-pfet_top = HIGH + 5.0 + 4 * PFET_FINGER + 3 * PAIR_GAP
-prows = pair_block("p", PFET_FINGER, PFET_FINGERS // 2, [("tankp", "tankn", "vdd"), ("tankn", "tankp", "vdd")],
-                   pfet_top, [True, False, True, False])
+pfet_top = HIGH + 5.0 + 8 * PFET_FINGER + 7 * PAIR_GAP
+prows = pair_block("p", PFET_FINGER, PFET_FINGERS // 4, [("tankp", "tankn", "vdd"), ("tankn", "tankp", "vdd")],
+                   pfet_top, "ABBAABBA")
 px0, pright = prows[0].x0, prows[0].right
 
-# cross-coupled gates: each gap's inner buses hop on met3 into the neighbouring row of their net
-for upper, lower in ((prows[0], prows[1]), (prows[2], prows[3])):
+# cross-coupled gates: the inner buses of a gap between the two devices hop on met3 into the
+# neighbouring row of their net, and a gap within one device shares its buses
+for upper, lower in zip(prows, prows[1:]):
+    if upper.gate == lower.gate:
+        box(top, "m1", px0, lower.buses[lower.gate][0], pright, upper.lower[upper.gate][1])
+        continue
     down = upper.lower[upper.gate]
     up = lower.buses[lower.gate]
     for index in range(int((pright - px0 - 2.0) / 2.0) + 1):
         x = px0 + 1.0 + 2.0 * index
         middle = sum(down) / 2
-        stack(top, "m1", "m3", x - 0.2, middle - 0.1, x + 0.2, middle + 0.1)
+        stack(top, "m2", "m3", x - 0.2, middle - 0.1, x + 0.2, middle + 0.1)
         box(top, "m3", x - 0.2, lower.drain_bus[1] - 0.3, x + 0.2, middle + 0.1)
         x += 1.0
         middle = sum(up) / 2
-        stack(top, "m1", "m3", x - 0.2, middle - 0.1, x + 0.2, middle + 0.1)
+        stack(top, "m2", "m3", x - 0.2, middle - 0.1, x + 0.2, middle + 0.1)
         box(top, "m3", x - 0.2, middle - 0.1, x + 0.2, upper.drain_bus[0] + 0.3)
 
-# rows 1 and 2 share their inner gate buses; each row's buses meet at its ends
-box(top, "m1", px0, prows[2].buses["tankp"][0], pright, prows[1].lower["tankp"][1])
+
+
+def gate_strap(x1, bus, top_metal):
+    """Gate bus strapped on met2, and on met3 too where nothing crosses it, with cuts along its length."""
+    low, high = bus
+    stack(top, "m1", top_metal, x1[0] + 0.1, low + 0.09, x1[1] - 0.1, high - 0.09)
+
+
+# each row's buses meet at its ends and are strapped on met2
 for row in prows:
     for x in (row.x0 - 0.8, row.right + 0.5):
         box(top, "m1", x, row.lower[row.gate][0], x + 0.3, row.buses[row.gate][1])
-        box(top, "m1", min(x, row.x0), row.lower[row.gate][0], max(x + 0.3, row.right), row.lower[row.gate][1])
-        box(top, "m1", min(x, row.x0), row.buses[row.gate][0], max(x + 0.3, row.right), row.buses[row.gate][1])
+    for bus in (row.lower[row.gate], row.buses[row.gate]):
+        box(top, "m1", row.x0 - 0.8, bus[0], row.right + 0.8, bus[1])
+        gate_strap((row.x0 - 0.8, row.right + 0.8), bus, "m2")
 
 # supply: source buses out to bars over the n-taps, and a bar along the top
-pfet_bottom = prows[3].y0
+pfet_bottom = prows[-1].y0
 for row in prows:
     box(top, "m2", px0 - 2.0, row.source_bus[0], pright + 2.0, row.source_bus[1])
-pbus = {"vdd": (pfet_top + 1.0, pfet_top + 1.8)}
+pbus = {"vdd": (pfet_top + 1.3, pfet_top + 2.1)}
 for x in (px0 - 2.0, pright + 1.2):
     tap(top, "n", x, pfet_bottom, x + 0.8, pfet_top)
     box(top, "m2", x, pfet_bottom, x + 0.8, pbus["vdd"][1])
@@ -471,39 +487,41 @@ pfet_ring_top = pbus["vdd"][1] + 1.4
 # nfet pair below the band
 nfet_top = -HIGH - 5.0
 nrows = pair_block("n", NFET_FINGER, NFET_FINGERS // 2, [("tankp", "gaten1", "tail"), ("tankn", "gaten2", "tail")],
-                   nfet_top, [False, True, False, True])
+                   nfet_top, "ABBA")
 nx0, nright = nrows[0].x0, nrows[0].right
 nfet_bottom = nrows[3].y0
 
-# gates: gaten1 rows meet at a bar on the right, gaten2 rows on the left
+# gates: buses strapped on met2 and met3, gaten1 rows meeting at a met3 bar on the right, gaten2 on the left
 box(top, "m1", nx0, nrows[2].buses["gaten2"][0], nright, nrows[1].lower["gaten2"][1])
-gate_bar = {"gaten1": nright + 0.5, "gaten2": nx0 - 0.8}
+gate_bar = {"gaten1": nright + 0.5, "gaten2": nx0 - 1.3}
 for net, rows in (("gaten1", (nrows[0], nrows[3])), ("gaten2", (nrows[1], nrows[2]))):
     x = gate_bar[net]
-    box(top, "m1", x, rows[-1].lower[net][0], x + 0.3, rows[0].buses[net][1])
+    box(top, "m3", x, rows[-1].lower[net][0], x + 0.8, rows[0].buses[net][1])
     for row in rows:
         for bus in (row.buses[net], row.lower[net]):
-            box(top, "m1", min(x, row.x0), bus[0], max(x + 0.3, row.right), bus[1])
+            span = (min(x, row.x0 + 0.2), max(x + 0.8, row.right - 0.2))
+            box(top, "m1", min(x, row.x0), bus[0], max(x + 0.8, row.right), bus[1])
+            gate_strap(span, bus, "m3")
 
 # tail: source buses out to bars at both ends and a bus along the bottom
-nbus = {"tail": (nfet_bottom - 1.9, nfet_bottom - 1.1)}
+nbus = {"tail": (nfet_bottom - 2.0, nfet_bottom - 1.2)}
 for row in nrows:
-    box(top, "m2", nx0 - 2.3, row.source_bus[0], nright + 2.3, row.source_bus[1])
-for x in (nx0 - 2.3, nright + 1.5):
+    box(top, "m2", nx0 - 2.8, row.source_bus[0], nright + 2.8, row.source_bus[1])
+for x in (nx0 - 2.8, nright + 2.0):
     box(top, "m2", x, nbus["tail"][0], x + 0.8, nfet_top)
-box(top, "m2", nx0 - 2.3, nbus["tail"][0], nright + 2.3, nbus["tail"][1])
-ring(nx0 - 3.0, nbus["tail"][0] - 0.8, nright + 3.0, nfet_top + 1.0)
+box(top, "m2", nx0 - 2.8, nbus["tail"][0], nright + 2.8, nbus["tail"][1])
+ring(nx0 - 3.5, nbus["tail"][0] - 0.8, nright + 3.5, nfet_top + 1.4)
 nrow = nrows[0]
 nfet_ring_bottom = nbus["tail"][0] - 1.4
 
 # ring ties up and down to the tap row under the band, on met1
 for x in (PAIR_RING[0] - 0.3, PAIR_RING[1] + 0.3):
     box(top, "m1", x - 0.28, TAP_ROW[0] + 0.1, x + 0.28, pfet_bottom - 2.0)
-for x in (nx0 - 3.3, nright + 3.3):
-    box(top, "m1", x - 0.28, nfet_top + 1.0, x + 0.28, TAP_ROW[1] - 0.1)
+for x in (nx0 - 3.8, nright + 3.8):
+    box(top, "m1", x - 0.28, nfet_top + 1.4, x + 0.28, TAP_ROW[1] - 0.1)
 
 # spines on met5 from the landing over the pfet pair down to the nfet pair, through the other net's trunk slot
-MIM_TOP = nfet_ring_bottom - 4.0
+MIM_TOP = nfet_ring_bottom - 4.8
 TANK_SPINE_BOTTOM = MIM_TOP + 0.4
 for net, sign in (("tankp", -1), ("tankn", 1)):
     x1, x2 = sorted((sign * TANK_SPINE[0], sign * TANK_SPINE[1]))
@@ -526,17 +544,15 @@ for side, net in ((-1, "gaten2"), (1, "gaten1")):
     cuts(top, "via3", 0.2, 0.2, near + 0.2, MIM_TOP + 1.0, far - 0.2, MIM_TOP + 2.4)
     cuts(top, "via4", 0.8, 0.8, near + 0.4, MIM_TOP + 0.8, far - 0.4, MIM_TOP + 2.6)
 
-    # top plate, gate bar and bias resistor meet at a riser
+    # top plate at its outer corner, gate bar and bias resistor meet at a riser
     riser = side * 24.0
-    box(top, "m4", side * 1.5 + side * PAIR_MIM, MIM_TOP - 11.0, riser + side * 0.65, MIM_TOP - 9.0)
-    cuts(top, "via3", 0.2, 0.2, riser - 0.4, MIM_TOP - 10.8, riser + 0.4, MIM_TOP - 9.2)
-    bar = gate_bar[net] + 0.15
-    line_y = (nfet_ring_bottom - 1.0, nfet_ring_bottom - 0.4)
+    box(top, "m4", side * 1.5 + side * PAIR_MIM, MIM_TOP - 3.0, riser + side * 0.65, MIM_TOP)
+    cuts(top, "via3", 0.2, 0.2, riser - 0.45, MIM_TOP - 2.8, riser + 0.45, MIM_TOP - 0.2)
+    bar = gate_bar[net] + 0.4
+    line_y = (nfet_ring_bottom - 1.8, nfet_ring_bottom - 0.4)
     lowest = (nrows[3] if net == "gaten1" else nrows[2]).lower[net]
-    middle = sum(lowest) / 2
-    stack(top, "m1", "m3", bar - 0.1, middle - 0.1, bar + 0.1, middle + 0.1)
-    box(top, "m3", bar - 0.25, line_y[0], bar + 0.25, middle + 0.1)
-    box(top, "m3", min(bar, riser) - 0.25, line_y[0], max(bar, riser) + 0.25, line_y[1])
+    box(top, "m3", bar - 0.4, line_y[0], bar + 0.4, lowest[1])
+    box(top, "m3", min(bar, riser) - 0.4, line_y[0], max(bar, riser) + 0.6, line_y[1])
     heads = resistor(top, riser - 0.175, MIM_TOP - PAIR_MIM - 17.16, PAIR_RES)
     low, high = heads[1][1], heads[1][3]
     stack(top, "m1", "m3", riser - 0.145, low + 0.3, riser + 0.145, high - 0.3)
@@ -773,15 +789,16 @@ os.makedirs(os.path.dirname(out), exist_ok=True)
 layout.write(out)
 with open(os.path.join(os.path.dirname(out), "vco_trunks.sp"), "w") as netlist:
     netlist.write("* generated by layout/vco_core.py (make layout), do not edit\n")
-    netlist.write(".subckt vco_trunks coilp coiln tankp tankn\n")
+    netlist.write(".subckt vco_trunks coilp coiln tankp tankn wiring_r=1\n")
     netlist.write("* trunk_scale lets the margin bench shorten the wiring to see the core alone\n")
+    netlist.write("* wiring_r shortens the resistors alone, for a core whose extraction already holds them\n")
     netlist.write(".param trunk_scale=1\n")
     netlist.write(f"* gate resistance a device, not carried: pfet {gates['pfet']:.2f} ohm, nfet {gates['nfet']:.2f} ohm\n")
     for side in ("p", "n"):
         netlist.write(f"\n* tank{side}: spine from the landing to the band centre, then the trunk run lumped for the bank\n")
-        netlist.write(f"rspine{side} coil{side} spine{side} sky130_fd_pr__res_generic_m5 w={spine_width:g} l={{{LANDING:.2f}*trunk_scale}}\n")
+        netlist.write(f"rspine{side} coil{side} spine{side} sky130_fd_pr__res_generic_m5 w={spine_width:g} l={{{LANDING:.2f}*trunk_scale*wiring_r}}\n")
         for metal in ("m4", "m5"):
             netlist.write(f"r{metal}{side} spine{side} trunk{side} sky130_fd_pr__res_generic_{metal} "
-                          f"w={TRUNK_WIDTH:g} l={{{trunk_run:.2f}*trunk_scale}}\n")
+                          f"w={TRUNK_WIDTH:g} l={{{trunk_run:.2f}*trunk_scale*wiring_r}}\n")
         netlist.write(f"l{side} trunk{side} tank{side} {{{(spine_loop + trunk_loop) / 2:.4e}*trunk_scale}}\n")
     netlist.write(".ends vco_trunks\n")
