@@ -4,22 +4,26 @@
 xmpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.35 on every pfet that holds full vdd in power-down, because a short pfet leaks 44 nA/um at ff, 85 C
 xmpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, a static control line
 
-* reference input switch
-* a transmission gate, because the nfet alone is cut off by its source at ss, -40 C
-xmsn iref pdb ibias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1 kohm, 0.1 V drop at 100 uA
-xmsp iref pd ibias vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ l=0.35 for leakage
+* reference diode, switched at its source
+* nothing sits in series with the pin, so the pin runs near 0.8 V and the source keeps its compliance at 1.62 V
+xmref ibias ibias refsrc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA/um at l=0.5, the current density of the whole mirror
+xmsref refsrc pdb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 10 mV at 100 uA, matched by the copy's switch
 
-* reference diode
-xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA/um at l=0.5, the current density of the whole mirror
+* copies' gate line
+* it is cut from the pin and held at vss in power-down, because the pin rests near vdd
+* and the copy would otherwise start at 16 to 25 times its current at release
+xmlinen refgate pdb ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no dc current
+xmlinep refgate pd ibias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pre-mirror, 50 uA
-* the tail mirror's large gate is charged by the 250 uA pre-mirror branch rather than by IBIAS, so it settles in about 15 ns at any tail ratio
-xmcopy vbp iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half the reference diode
+* the tail mirror's large gate is charged by the 400 uA pre-mirror branch rather than by IBIAS, so it settles in about 15 ns at any tail ratio
+xmcopy vbp refgate copysrc vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half the reference diode
+xmscopy copysrc pdb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half the reference switch
 xmpref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 6 uA/um, l=0.5 to match the outputs below
-xmpgate tailgate vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ five times the pfet diode, 250 uA
-xmgate tailgate tailgate vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 5 uA/um like the tail
+xmpgate tailgate vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ eight times the pfet diode, 400 uA
+xmgate tailgate tailgate vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ four of the tail's 20 um fingers, drawn among them, so 400 uA keeps 5 uA/um
 
-* tail mirror, 1:23.2 from the gate diode, 58 times IBIAS
+* tail mirror, 1:14.5 from the gate diode, 58 times IBIAS
 xmtail tail tailgate vss vss sky130_fd_pr__nfet_01v8 w=1160 l=0.5 nf=58 ad=168.2 as=174 pd=1176.82 ps=1217.4 $ 5 uA/um at l=0.5 holds vdsat near 0.2 V, so the mirror stays in saturation at a 0.3 V tail
 
 * tail capacitor
@@ -35,7 +39,7 @@ xmrsw repb pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 * power-down clamps
 * vbn is parked at vdd, not vss, because the tank also rests at vdd in power-down
 * and the gate coupling capacitors then need almost no charge at release
-xmciref iref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds a node with no current
+xmcline refgate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds a node with no current
 xmcgate tailgate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xmcvbn vbn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, off with less than vdd across it
 xmcvbp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
