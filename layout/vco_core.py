@@ -18,11 +18,12 @@ SLICE_RES = 105.0
 FIXED_MIM = 12.6
 BITS = 5
 
-# tail mirror and its gate diode
+# tail mirror with its gate diode among its fingers, and the guard ring round the tail
 TAIL_FINGER, TAIL_FINGERS = 20.0, 58
-GATE_FINGER, GATE_FINGERS = 25.0, 2
+GATE_FINGERS = 4
 MIRROR_L = 0.5
 TAIL_MIM = 45.0
+MIRROR_WIDTH = 65.04
 
 # tank trunks
 TRUNK_WIDTH = 18.0
@@ -229,9 +230,6 @@ SHIFT = SLICE_MIM - 5.3
 PITCH = 9.0 + SHIFT
 FIXED_COLUMN = max(19.5, FIXED_MIM + 3.3)
 TAP_WIDTH = 0.6
-MIRROR_ISLAND = (TAIL_FINGERS // 2 + 2) * (MIRROR_L + SD) + SD
-MIRROR_REF = (GATE_FINGERS + 2) * (MIRROR_L + SD) + SD
-MIRROR_WIDTH = 2 * MIRROR_ISLAND + MIRROR_REF + 4 * TAP_WIDTH + 6 * 0.8
 CENTRE = max(25.0, MIRROR_WIDTH / 2 + 1.0)
 LOW = TRUNK_GAP / 2
 HIGH = LOW + TRUNK_WIDTH
@@ -435,68 +433,56 @@ for side, net, gate_bus in ((-1, "gaten1", nrow.buses["gaten1"]), (1, "gaten2", 
 VBN_LINE = (heads[0][1] + 0.5, heads[0][1] + 1.5)
 box(top, "m1", -24.0, VBN_LINE[0], 24.0, VBN_LINE[1])
 
-# tail mirror: two tail islands round the gate diode, end dummies, p-taps between
+# tail mirror: one row of fingers in pairs, the gate diode's two pairs placed symmetrically, a dummy at each end
 MY = VBN_LINE[0] - 4.0
-half = TAIL_FINGERS // 2
-order = ["vss" if index % 2 == 0 else "tail" for index in range(half + 1)]
-mirror_gates = ["dummy"] + ["tailgate"] * half + ["dummy"]
+pairs = TAIL_FINGERS // 2
+side = (pairs - 1) // 4
+units = ["tail"] * side + ["tailgate"] + ["tail"] * (pairs - 2 * side) + ["tailgate"] + ["tail"] * side
+drains = ["vss", "vss"]
+for unit in units:
+    drains += [unit, "vss"]
+mirror_gates = ["dummy"] + ["tailgate"] * (2 * len(units)) + ["dummy"]
 mirror_bus = {"tail": (MY - 6.0, MY - 1.0), "vss": (MY - TAIL_FINGER + 1.0, MY - TAIL_FINGER + 6.0)}
-x = -MIRROR_WIDTH / 2
-islands = []
-for part in ("tap", "tail", "tap", "gate", "tap", "tail", "tap"):
-    if part == "tap":
-        tap(top, "p", x, MY - TAIL_FINGER, x + TAP_WIDTH, MY)
-        cuts(top, "via", 0.15, 0.17, x + 0.225, mirror_bus["vss"][0] + 0.1, x + 0.375, mirror_bus["vss"][1] - 0.1)
-        x += TAP_WIDTH + 0.8
-        continue
-    if part == "tail":
-        drains = [order[0]] + order + [order[-1]]
-        row = Row(top, x, MY - TAIL_FINGER, TAIL_FINGER, MIRROR_L, mirror_gates, drains if not islands else drains[::-1],
-                  "n", mirror_bus, {"tailgate": "top", "dummy": "top"})
-    else:
-        drains = ["vss"] + ["vss" if index % 2 == 0 else "tailgate" for index in range(GATE_FINGERS + 1)] + ["vss"]
-        row = Row(top, x, MY - GATE_FINGER, GATE_FINGER, MIRROR_L, ["dummy"] + ["tailgate"] * GATE_FINGERS + ["dummy"],
-                  drains, "n", {"vss": mirror_bus["vss"]}, {"tailgate": "top", "dummy": "top"})
-        # the diode's drain joins its gate bus
-        for centre, net in zip(row.centres, drains):
-            if net == "tailgate":
-                box(top, "m1", centre - 0.13, row.top - 0.2, centre + 0.13, row.buses["tailgate"][1])
-    islands.append(row)
-    x = row.right + 0.8
+row_width = len(mirror_gates) * (MIRROR_L + SD) + SD
+mirror = Row(top, -row_width / 2, MY - TAIL_FINGER, TAIL_FINGER, MIRROR_L, mirror_gates, drains + ["vss"],
+             "n", mirror_bus, {"tailgate": "top", "dummy": "top"})
+# the diode's drains join the gate bus
+for centre, net in zip(mirror.centres, drains):
+    if net == "tailgate":
+        box(top, "m1", centre - 0.13, mirror.top - 0.2, centre + 0.13, mirror.buses["tailgate"][1])
 box(top, "m2", -MIRROR_WIDTH / 2, mirror_bus["vss"][0], MIRROR_WIDTH / 2, mirror_bus["vss"][1])
-gate_bus = islands[0].buses["tailgate"]
-box(top, "m1", islands[0].x0, gate_bus[0], islands[-1].right, gate_bus[1])
+gate_bus = mirror.buses["tailgate"]
 
 # tail current up to the nfet pair's sources on met2
 for x in (-9.5, -4.5, 4.5, 9.5):
     box(top, "m2", x - 1.0, mirror_bus["tail"][0] + 0.5, x + 1.0, nbus["tail"][1])
 
 # tail bias devices under the mirror, channel between
-TAIL_TRACKS = ["vss", "iref", "tailgate", "vbn", "vbp", "rep", "repb", "pdb", "pd", "ibias", "vdd"]
-channel_top = MY - max(TAIL_FINGER, GATE_FINGER) - 1.5
+TAIL_TRACKS = ["vss", "refgate", "tailgate", "vbn", "vbp", "rep", "repb", "pdb", "pd", "ibias", "refsrc", "copysrc", "vdd"]
+channel_top = MY - TAIL_FINGER - 2.5
 tracks = {net: (channel_top - 0.8 * index - 0.4, channel_top - 0.8 * index) for index, net in enumerate(TAIL_TRACKS)}
 edge = channel_top - 0.8 * len(TAIL_TRACKS) - 1.2
 TAIL_DEVICES = [
-    ("tap", "p"),
     ("n", 0.5, 0.15, 1, "pdb", "pd", "vss"),
-    ("n", 5.0, 0.15, 2, "iref", "pdb", "ibias"),
-    ("n", 5.0, 0.5, 4, "iref", "iref", "vss"),
-    ("n", 5.0, 0.5, 2, "vbp", "iref", "vss"),
+    ("n", 10.0, 0.5, 2, "ibias", "ibias", "refsrc"),
+    ("n", 10.0, 0.15, 2, "refsrc", "pdb", "vss"),
+    ("n", 10.0, 0.5, 1, "vbp", "refgate", "copysrc"),
+    ("n", 10.0, 0.15, 1, "copysrc", "pdb", "vss"),
     ("tap", "p"),
+    ("n", 1.0, 0.15, 1, "refgate", "pdb", "ibias"),
     ("n", 1.36, 0.15, 1, "vbn", "vbn", "rep"),
     ("n", 4.0, 0.15, 1, "repb", "pdb", "vss"),
-    ("n", 1.0, 0.15, 1, "iref", "pd", "vss"),
+    ("n", 1.0, 0.15, 1, "refgate", "pd", "vss"),
     ("n", 1.0, 0.15, 1, "tailgate", "pd", "vss"),
     ("tap", "p"),
     ("res", 11.0, "rep", "repb"),
     ("gap", 1.0),
     ("tap", "n"),
     ("p", 1.0, 0.35, 1, "pdb", "pd", "vdd"),
-    ("p", 5.0, 0.35, 2, "iref", "pd", "ibias"),
-    ("p", 4.0, 0.5, 2, "vbp", "vbp", "vdd"),
+    ("p", 1.0, 0.35, 1, "refgate", "pd", "ibias"),
+    ("p", 8.0, 0.5, 1, "vbp", "vbp", "vdd"),
     ("p", 4.0, 0.5, 1, "vbn", "vbp", "vdd"),
-    ("tap", "n"),
-    ("p", 5.0, 0.5, 8, "tailgate", "vbp", "vdd"),
+    ("p", 8.0, 0.5, 8, "tailgate", "vbp", "vdd"),
     ("p", 1.0, 0.15, 1, "vbn", "pdb", "vdd"),
     ("p", 1.0, 0.15, 1, "vbp", "pdb", "vdd"),
     ("tap", "n"),
@@ -506,6 +492,19 @@ right = small_row(top, left, edge, TAIL_DEVICES, tracks, False)
 for net, (low, high) in tracks.items():
     box(top, "m2", left - 1.0, low, max(right, CENTRE - 2.0), high)
 label(top, "m2", "ibias", left, sum(tracks["ibias"]) / 2)
+
+# guard ring of p-taps round the mirror and its bias devices, with a bar under the mirror
+RING_TOP = MY + 1.2
+RING_BOTTOM = edge - 11.0 - 4.16 - 1.5
+outer = MIRROR_WIDTH / 2
+for x in (-outer, outer - TAP_WIDTH):
+    tap(top, "p", x, RING_BOTTOM - TAP_WIDTH, x + TAP_WIDTH, RING_TOP + TAP_WIDTH)
+    cuts(top, "via", 0.15, 0.17, x + 0.225, mirror_bus["vss"][0] + 0.1, x + 0.375, mirror_bus["vss"][1] - 0.1)
+cuts(top, "via", 0.15, 0.17, -outer + 0.225, tracks["vss"][0] + 0.1, -outer + 0.375, tracks["vss"][1] - 0.1)
+for y in (RING_BOTTOM - TAP_WIDTH, MY - TAIL_FINGER - 1.3, RING_TOP):
+    tap(top, "p", -outer + TAP_WIDTH, y, outer - TAP_WIDTH, y + TAP_WIDTH)
+    box(top, "li", -outer + 0.04, y + 0.04, outer - 0.04, y + TAP_WIDTH - 0.04)
+    box(top, "m1", -outer + 0.02, y + 0.02, outer - 0.02, y + TAP_WIDTH - 0.02)
 
 # channel to the mirror, the vbn line and the bottom lines, on met3
 
@@ -520,7 +519,8 @@ jumper(-1.0, "tailgate", tracks["tailgate"][0], gate_bus[1], [("m2", sum(tracks[
 jumper(1.0, "vbn", tracks["vbn"][0], VBN_LINE[1], [("m2", sum(tracks["vbn"]) / 2), ("m1", sum(VBN_LINE) / 2)])
 for x in (-20.0, 20.0):
     jumper(x, "vss", -line("vss")[1], mirror_bus["vss"][1],
-           [("m2", -sum(line("vss")) / 2), ("m2", sum(tracks["vss"]) / 2), ("m2", sum(mirror_bus["vss"]) / 2)])
+           [("m2", -sum(line("vss")) / 2), ("m1", RING_BOTTOM - TAP_WIDTH / 2), ("m2", sum(tracks["vss"]) / 2),
+            ("m2", sum(mirror_bus["vss"]) / 2)])
 jumper(22.0, "vdd", -line("vdd")[1], tracks["vdd"][1], [("m2", -sum(line("vdd")) / 2), ("m2", sum(tracks["vdd"]) / 2)])
 jumper(-22.0, "pd", -line("pd")[1], tracks["pd"][1], [("m2", -sum(line("pd")) / 2), ("m2", sum(tracks["pd"]) / 2)])
 
