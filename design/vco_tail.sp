@@ -1,7 +1,7 @@
 .subckt vco_tail ibias tail vbn pd vdd vss
 
 * power-down inverter
-xmpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.35 on every pfet that holds full vdd in power-down, because a short pfet leaks 44 nA/um at ff, 85 C
+xmpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l=0.35 on every pfet that holds full vdd in power-down, because a short pfet leaks 44 nA/um at ff, 85 C
 xmpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, a static control line
 
 * reference diode, switched at its source
@@ -10,10 +10,11 @@ xmref ibias ibias refsrc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd
 xmsref refsrc pdb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 10 mV at 100 uA, matched by the copy's switch
 
 * copies' gate line
-* it is cut from the pin and held at vss in power-down, because the pin rests near vdd
-* and the copy would otherwise start at 16 to 25 times its current at release
-xmlinen refgate pdb ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no dc current
-xmlinep refgate pd ibias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The line is cut from the pin and held at vss in power-down, because the pin rests at vdd
+* there and the copy would otherwise start far above its current at release. The switch is a
+* low-threshold nfet, because standard devices near 0.8 V are cut off at ss, -40 C, 1.62 V.
+* A transmission gate there left the line 0.2 V above the pin and the tail at twice its current.
+xmline refgate pdb ibias vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries no dc current, so l=0.5 for leakage
 
 * pre-mirror, 50 uA
 * the tail mirror's large gate is charged by the 400 uA pre-mirror branch rather than by IBIAS, so it settles in about 15 ns at any tail ratio

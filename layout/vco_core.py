@@ -469,7 +469,9 @@ TAIL_DEVICES = [
     ("n", 10.0, 0.5, 1, "vbp", "refgate", "copysrc"),
     ("n", 10.0, 0.15, 1, "copysrc", "pdb", "vss"),
     ("tap", "p"),
-    ("n", 1.0, 0.15, 1, "refgate", "pdb", "ibias"),
+]
+LINE_SWITCH = ("n", 2.0, 0.5, 1, "refgate", "pdb", "ibias")
+TAIL_DEVICES_RIGHT = [
     ("n", 1.36, 0.15, 1, "vbn", "vbn", "rep"),
     ("n", 4.0, 0.15, 1, "repb", "pdb", "vss"),
     ("n", 1.0, 0.15, 1, "refgate", "pd", "vss"),
@@ -478,8 +480,7 @@ TAIL_DEVICES = [
     ("res", 11.0, "rep", "repb"),
     ("gap", 1.0),
     ("tap", "n"),
-    ("p", 1.0, 0.35, 1, "pdb", "pd", "vdd"),
-    ("p", 1.0, 0.35, 1, "refgate", "pd", "ibias"),
+    ("p", 4.0, 0.35, 1, "pdb", "pd", "vdd"),
     ("p", 8.0, 0.5, 1, "vbp", "vbp", "vdd"),
     ("p", 4.0, 0.5, 1, "vbn", "vbp", "vdd"),
     ("p", 8.0, 0.5, 8, "tailgate", "vbp", "vdd"),
@@ -488,7 +489,14 @@ TAIL_DEVICES = [
     ("tap", "n"),
 ]
 left = -CENTRE + 2.0
-right = small_row(top, left, edge, TAIL_DEVICES, tracks, False)
+switch_left = small_row(top, left, edge, TAIL_DEVICES, tracks, False)
+right = small_row(top, switch_left, edge, [LINE_SWITCH], tracks, False)
+right = small_row(top, right, edge, TAIL_DEVICES_RIGHT, tracks, False)
+
+# low-threshold implant over the line switch, 0.18 round its gate
+finger, length = LINE_SWITCH[1:3]
+top.shapes(layout.layer(125, 44)).insert(db.DBox(switch_left + 0.6 - 0.18, edge - finger - 0.8,
+                                                  switch_left + 0.6 + length + 2 * SD + 0.18, edge + 0.18))
 for net, (low, high) in tracks.items():
     box(top, "m2", left - 1.0, low, max(right, CENTRE - 2.0), high)
 label(top, "m2", "ibias", left, sum(tracks["ibias"]) / 2)
