@@ -235,7 +235,7 @@ MIRROR_WIDTH = 2 * MIRROR_ISLAND + MIRROR_REF + 4 * TAP_WIDTH + 6 * 0.8
 CENTRE = max(25.0, MIRROR_WIDTH / 2 + 1.0)
 LOW = TRUNK_GAP / 2
 HIGH = LOW + TRUNK_WIDTH
-LINES = [f"bias{bit}" for bit in range(BITS)] + ["vss", "vdd", "pd"]
+LINES = [f"bias{bit}" for bit in range(BITS)] + ["vss", "vdd", "pd"] + [f"gate{bit}" for bit in range(BITS)]
 CODE_LINE = [(LOW + 2.5 + 1.6 * bit, LOW + 3.1 + 1.6 * bit) for bit in range(BITS)]
 SPINE = (7.45 + SHIFT, 7.95 + SHIFT)
 RES_X = 7.525 + SHIFT
@@ -294,7 +294,9 @@ def slice_cell(name, dummy):
         return cell
 
     # switch, drain to the upper spine and sources to the lower
-    Row(cell, 7.01 + SHIFT, -SLICE_FINGER / 2, SLICE_FINGER, 0.15, ["sel", "sel"], ["xn", "xp", "xn"], "n", {}, {"sel": "top"})
+    # one finger's gate is contacted above and the other's below, so the gate line crosses both trunks alike
+    Row(cell, 7.01 + SHIFT, -SLICE_FINGER / 2, SLICE_FINGER, 0.15, ["upper", "lower"], ["xn", "xp", "xn"], "n", {},
+        {"upper": "top", "lower": "bottom"})
     cuts(cell, "via", 0.15, 0.17, 7.625 + SHIFT, 1.0, 7.775 + SHIFT, 1.6)
     box(cell, "m2", 7.5 + SHIFT, 0.85, 7.9 + SHIFT, 1.75)
     cuts(cell, "via2", 0.2, 0.2, 7.6 + SHIFT, 1.1, 7.8 + SHIFT, 1.5)
@@ -306,17 +308,25 @@ def slice_cell(name, dummy):
 
 
 def slice_ties(cell, bit):
-    """Gate riser to the code line and head risers to the bias lines, for one slice of a bit (None: a dummy)."""
+    """Gate risers to the gate lines and head risers to the bias lines, for one slice of a bit (None: a dummy)."""
     net = f"bias{bit}" if bit is not None else "vss"
     for sign in (1, -1):
         low, high = line(net)
         box(cell, "m1", RES_X, sign * (RES_TOP - 1.9), RES_X + 0.35, sign * (high - 0.05))
         cuts(cell, "via", 0.15, 0.17, RES_X + 0.1, sign * (low + 0.1), RES_X + 0.25, sign * (high - 0.1))
-    if bit is not None:
-        low, high = CODE_LINE[bit]
-        top = SLICE_FINGER / 2 + 0.27
-        box(cell, "m1", 7.55 + SHIFT, top, 7.85 + SHIFT, high)
-        cuts(cell, "via", 0.15, 0.17, 7.625 + SHIFT, low + 0.1, 7.775 + SHIFT, high - 0.1)
+    if bit is None:
+        return
+
+    # a riser up through tankp and its mirror down through tankn, each on met2 across the tap row
+    low, high = line(f"gate{bit}")
+    x1, x2 = 8.09 + SHIFT, 8.39 + SHIFT
+    for sign in (1, -1):
+        box(cell, "m1", x1, sign * (SLICE_FINGER / 2 + 0.4), x2, sign * 3.835)
+        box(cell, "m2", x1, sign * 3.515, x2, sign * 5.585)
+        box(cell, "m1", x1, sign * 5.265, x2, sign * (high - 0.05))
+        for y in (3.6, 5.35):
+            cuts(cell, "via", 0.15, 0.17, x1 + 0.075, sign * y, x2 - 0.075, sign * (y + 0.15))
+        cuts(cell, "via", 0.15, 0.17, x1 + 0.075, sign * (low + 0.1), x2 - 0.075, sign * (high - 0.1))
 
 
 slices = {bit: slice_cell(f"slice_{bit}", False) for bit in range(BITS)}
@@ -360,10 +370,7 @@ for side in (1, -1):
     box(top, "m3", x - 0.5, sign * (capm[1] + 0.5), x + FIXED_MIM + 0.5, -sign * (HIGH - 0.5))
     cuts(top, "via3", 0.2, 0.2, x + 0.5, -sign * (HIGH - 7.0), x + FIXED_MIM - 0.5, -sign * (HIGH - 0.8))
 
-# code lines and the substrate tap row under the band
-for bit, (low, high) in enumerate(CODE_LINE):
-    box(top, "m2", -EDGE, low, EDGE, high)
-    label(top, "m2", f"code{bit}", -EDGE + 1.0, (low + high) / 2)
+# substrate tap row under the band
 tap(top, "p", -EDGE, TAP_ROW[0], EDGE, TAP_ROW[1])
 
 # pfet pair, dc cross-coupled: finger pairs ABBA around shared drains, a dummy at each end
@@ -550,8 +557,9 @@ for side in (-1, 1):
     cuts(top, "via", 0.15, 0.17, x - 0.075, TAP_ROW[0] + 0.2, x + 0.075, TAP_ROW[1] - 0.2)
 
 # bank bias block beyond the right end of the bank
-LADDER = ["vdd"] + [f"top{index}" for index in range(1, 8)] + ["vmid"] + [f"mid{index}" for index in range(1, 5)] + ["vlow", "bottom"]
-BIAS_TRACKS = ["pd", "pdb", "vdd", "vss", "vmid", "vlow", "bottom"] + [f"codeb{bit}" for bit in range(BITS)] + [f"bias{bit}" for bit in range(BITS)]
+LADDER = ["vdd", "rail"] + [f"top{index}" for index in range(2, 8)] + ["vmid"] + [f"mid{index}" for index in range(1, 5)] + ["vlow", "bottom"]
+BIAS_TRACKS = ["pd", "pdb", "vdd", "vss", "vmid", "vlow", "bottom", "rail"] + [f"codeb{bit}" for bit in range(BITS)]
+BIAS_TRACKS += [f"bias{bit}" for bit in range(BITS)] + [f"gate{bit}" for bit in range(BITS)]
 tracks = {f"code{bit}": CODE_LINE[bit] for bit in range(BITS)}
 base = CODE_LINE[-1][1] + 1.0
 tracks.update({net: (base + 0.8 * index, base + 0.8 * index + 0.4) for index, net in enumerate(BIAS_TRACKS)})
@@ -561,10 +569,13 @@ for bit in range(BITS):
         ("n", 0.42, 0.15, 1, f"codeb{bit}", f"code{bit}", "vss"),
         ("n", 2.0, 0.15, 1, f"bias{bit}", f"codeb{bit}", "vmid"),
         ("n", 2.0, 0.15, 1, f"bias{bit}", f"code{bit}", "vlow"),
+        ("n", 1.0, 0.15, 1, f"gate{bit}", f"codeb{bit}", "vss"),
     ] + [("tap", "p")] * (bit % 2)
 BIAS_DEVICES += [("tap", "p"), ("gap", 1.0), ("tap", "n"), ("p", 1.0, 0.35, 1, "pdb", "pd", "vdd")]
 BIAS_DEVICES += [("p", 0.42, 0.35, 1, f"codeb{bit}", f"code{bit}", "vdd") for bit in range(BITS)] + [("tap", "n")]
-left = EDGE + 3.0
+BIAS_DEVICES += [("p", 2.0, 0.15, 1, f"gate{bit}", f"codeb{bit}", "rail") for bit in range(BITS)] + [("tap", "n")]
+# the code lines start well clear of the trunk ends
+left = EDGE + 10.0
 right = small_row(top, left, CODE_LINE[0][0] - 1.5, BIAS_DEVICES, tracks, False)
 
 # ladder of equal units, folded, with its taps straight down to the tracks
@@ -582,17 +593,34 @@ for index, net in enumerate(LADDER):
     box(top, "m1", x1, low + 0.3, x2, high - 0.3)
     if net in tracks:
         x = x1 + 0.1 if ends[0][1] == edge or index == 0 else x2 + 0.4
+        if x > x1 + 0.1 and index + 1 < len(heads):
+            # the rail tap drops on met3 over its unit, clear of the next unit's lower join
+            x = x2 - 0.55
+            box(top, "m3", x - 0.1, tracks[net][0], x + 0.4, low + 1.0)
+            stack(top, "m1", "m3", x + 0.05, low + 0.5, x + 0.25, low + 0.9)
+            stack(top, "m2", "m3", x + 0.05, tracks[net][0] + 0.1, x + 0.25, tracks[net][1] - 0.1)
+            continue
         if x > x1 + 0.1:
             box(top, "m1", x2, low + 0.3, x + 0.3, high - 0.3)
         box(top, "m1", x, tracks[net][0], x + 0.3, low + 1.0)
         cuts(top, "via", 0.15, 0.17, x + 0.075, tracks[net][0] + 0.1, x + 0.225, tracks[net][1] - 0.1)
 right = right + 2.2 * len(heads) + 1.0
 
+# rail decoupling under the block, bottom plate on the tap row and top plate up to the rail track
+RAIL_MIM = 50.0
+mim(top, left, TAP_ROW[0] - 1.5 - RAIL_MIM, RAIL_MIM)
+box(top, "m3", left - 0.5, TAP_ROW[0] - 1.0, left + RAIL_MIM + 0.5, TAP_ROW[1])
+stack(top, "m1", "m3", left + 1.0, TAP_ROW[0] + 0.2, left + RAIL_MIM - 1.0, TAP_ROW[1] - 0.2)
+middle = left + RAIL_MIM / 2
+box(top, "m4", middle - 1.5, TAP_ROW[0] - 1.5, middle + 1.5, tracks["rail"][1] + 0.1)
+stack(top, "m2", "m4", middle - 1.3, tracks["rail"][0] + 0.05, middle + 1.3, tracks["rail"][1] - 0.05)
+
 RIGHT = right + 1.0 + 1.4 * len(LINES)
 for net in BIAS_TRACKS:
     box(top, "m2", left - 1.0, tracks[net][0], RIGHT, tracks[net][1])
-for low, high in CODE_LINE:
-    box(top, "m2", EDGE, low, right + 1.0, high)
+for bit, (low, high) in enumerate(CODE_LINE):
+    box(top, "m2", left - 1.0, low, RIGHT, high)
+    label(top, "m2", f"code{bit}", RIGHT - 1.0, (low + high) / 2)
 
 # risers from the block to the lines above and below the bank
 for index, net in enumerate(LINES):
