@@ -33,6 +33,7 @@ xcounter clk_ref pd clk_ok vdd 0 bench_counter
 set wr_singlescale
 set wr_vecnames
 save v(tankp) v(tankn) v(clk2g5) v(clkdiv) v(clk_ok) v(xdut.xcore.xtail_tailgate)
+save v(xdut.xcore.xbank_rail)
 tran 2p 185n 0 2p
 
 * bias settled before the kick
@@ -42,6 +43,12 @@ let gate_band = gate_final - 0.01
 meas tran bias_settled when v(xdut.xcore.xtail_tailgate)=$&gate_band rise=1 td=10n > /dev/null
 let bias_settle_ns = (bias_settled - 10n)*1e9
 print bias_settle_ns
+
+* code driver rail within 1% of its final value at the kick, 30 ns after release
+meas tran rail_final avg v(xdut.xcore.xbank_rail) from=175n to=185n > /dev/null
+let rail_error = 100*abs(v(xdut.xcore.xbank_rail) - rail_final)/rail_final
+meas tran rail_error_pct find rail_error at=40n > /dev/null
+print rail_error_pct
 
 linearize v(tankp) v(tankn) v(clk2g5) v(clkdiv) v(clk_ok)
 wrdata system.txt v(tankp) v(tankn) v(clk2g5) v(clkdiv) v(clk_ok)
