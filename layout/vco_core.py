@@ -235,7 +235,8 @@ MIRROR_WIDTH = 2 * MIRROR_ISLAND + MIRROR_REF + 4 * TAP_WIDTH + 6 * 0.8
 CENTRE = max(25.0, MIRROR_WIDTH / 2 + 1.0)
 LOW = TRUNK_GAP / 2
 HIGH = LOW + TRUNK_WIDTH
-LINES = [f"bias{bit}" for bit in range(BITS)] + ["vss", "vdd", "pd"] + [f"gate{bit}" for bit in range(BITS)]
+# the gate lines sit between vss and vdd, away from pd, whose edges would lift a gate past the rail
+LINES = [f"bias{bit}" for bit in range(BITS)] + ["vss"] + [f"gate{bit}" for bit in range(BITS)] + ["vdd", "pd"]
 CODE_LINE = [(LOW + 2.5 + 1.6 * bit, LOW + 3.1 + 1.6 * bit) for bit in range(BITS)]
 SPINE = (7.45 + SHIFT, 7.95 + SHIFT)
 RES_X = 7.525 + SHIFT
@@ -558,22 +559,23 @@ for side in (-1, 1):
 
 # bank bias block beyond the right end of the bank
 LADDER = ["vdd", "rail"] + [f"top{index}" for index in range(2, 8)] + ["vmid"] + [f"mid{index}" for index in range(1, 5)] + ["vlow", "bottom"]
-BIAS_TRACKS = ["pd", "pdb", "vdd", "vss", "vmid", "vlow", "bottom", "rail"] + [f"codeb{bit}" for bit in range(BITS)]
+# pd between the supplies, so its fast edges reach neither pdb nor a code line
+BIAS_TRACKS = ["vss", "pd", "vdd", "pdb", "vmid", "vlow", "bottom", "rail"] + [f"codeb{bit}" for bit in range(BITS)]
 BIAS_TRACKS += [f"bias{bit}" for bit in range(BITS)] + [f"gate{bit}" for bit in range(BITS)]
 tracks = {f"code{bit}": CODE_LINE[bit] for bit in range(BITS)}
 base = CODE_LINE[-1][1] + 1.0
 tracks.update({net: (base + 0.8 * index, base + 0.8 * index + 0.4) for index, net in enumerate(BIAS_TRACKS)})
-BIAS_DEVICES = [("tap", "p"), ("n", 0.5, 0.15, 1, "pdb", "pd", "vss"), ("n", 4.0, 0.15, 1, "bottom", "pdb", "vss")]
+BIAS_DEVICES = [("tap", "p"), ("n", 1.0, 0.15, 1, "pdb", "pd", "vss"), ("n", 4.0, 0.15, 1, "bottom", "pdb", "vss")]
 for bit in range(BITS):
     BIAS_DEVICES += [
         ("n", 0.42, 0.15, 1, f"codeb{bit}", f"code{bit}", "vss"),
         ("n", 2.0, 0.15, 1, f"bias{bit}", f"codeb{bit}", "vmid"),
         ("n", 2.0, 0.15, 1, f"bias{bit}", f"code{bit}", "vlow"),
-        ("n", 1.0, 0.15, 1, f"gate{bit}", f"codeb{bit}", "vss"),
+        ("n", 4.0, 0.15, 1, f"gate{bit}", f"codeb{bit}", "vss"),
     ] + [("tap", "p")] * (bit % 2)
-BIAS_DEVICES += [("tap", "p"), ("gap", 1.0), ("tap", "n"), ("p", 1.0, 0.35, 1, "pdb", "pd", "vdd")]
+BIAS_DEVICES += [("tap", "p"), ("gap", 1.0), ("tap", "n"), ("p", 2.0, 0.35, 1, "pdb", "pd", "vdd")]
 BIAS_DEVICES += [("p", 0.42, 0.35, 1, f"codeb{bit}", f"code{bit}", "vdd") for bit in range(BITS)] + [("tap", "n")]
-BIAS_DEVICES += [("p", 2.0, 0.15, 1, f"gate{bit}", f"codeb{bit}", "rail") for bit in range(BITS)] + [("tap", "n")]
+BIAS_DEVICES += [("p", 4.0, 0.15, 1, f"gate{bit}", f"codeb{bit}", "rail") for bit in range(BITS)] + [("tap", "n")]
 # the code lines start well clear of the trunk ends
 left = EDGE + 10.0
 right = small_row(top, left, CODE_LINE[0][0] - 1.5, BIAS_DEVICES, tracks, False)
@@ -607,7 +609,7 @@ for index, net in enumerate(LADDER):
 right = right + 2.2 * len(heads) + 1.0
 
 # rail decoupling under the block, bottom plate on the tap row and top plate up to the rail track
-RAIL_MIM = 50.0
+RAIL_MIM = 36.0
 mim(top, left, TAP_ROW[0] - 1.5 - RAIL_MIM, RAIL_MIM)
 box(top, "m3", left - 0.5, TAP_ROW[0] - 1.0, left + RAIL_MIM + 0.5, TAP_ROW[1])
 stack(top, "m1", "m3", left + 1.0, TAP_ROW[0] + 0.2, left + RAIL_MIM - 1.0, TAP_ROW[1] - 0.2)
