@@ -559,8 +559,8 @@ for side in (-1, 1):
 
 # bank bias block beyond the right end of the bank
 LADDER = ["vdd", "rail"] + [f"top{index}" for index in range(2, 8)] + ["vmid"] + [f"mid{index}" for index in range(1, 5)] + ["vlow", "bottom"]
-# pd between the supplies, so its fast edges reach neither pdb nor a code line
-BIAS_TRACKS = ["vss", "pd", "vdd", "pdb", "vmid", "vlow", "bottom", "rail"] + [f"codeb{bit}" for bit in range(BITS)]
+# pd between the supplies and pdb beside the decoupled rail, so their fast edges reach no floating ladder tap
+BIAS_TRACKS = ["vss", "pd", "vdd", "pdb", "rail", "bottom", "vlow", "vmid"] + [f"codeb{bit}" for bit in range(BITS)]
 BIAS_TRACKS += [f"bias{bit}" for bit in range(BITS)] + [f"gate{bit}" for bit in range(BITS)]
 tracks = {f"code{bit}": CODE_LINE[bit] for bit in range(BITS)}
 base = CODE_LINE[-1][1] + 1.0
@@ -568,13 +568,13 @@ tracks.update({net: (base + 0.8 * index, base + 0.8 * index + 0.4) for index, ne
 BIAS_DEVICES = [("tap", "p"), ("n", 1.0, 0.15, 1, "pdb", "pd", "vss"), ("n", 4.0, 0.15, 1, "bottom", "pdb", "vss")]
 for bit in range(BITS):
     BIAS_DEVICES += [
-        ("n", 0.42, 0.15, 1, f"codeb{bit}", f"code{bit}", "vss"),
+        ("n", 1.0, 0.15, 1, f"codeb{bit}", f"code{bit}", "vss"),
         ("n", 2.0, 0.15, 1, f"bias{bit}", f"codeb{bit}", "vmid"),
         ("n", 2.0, 0.15, 1, f"bias{bit}", f"code{bit}", "vlow"),
         ("n", 4.0, 0.15, 1, f"gate{bit}", f"codeb{bit}", "vss"),
     ] + [("tap", "p")] * (bit % 2)
 BIAS_DEVICES += [("tap", "p"), ("gap", 1.0), ("tap", "n"), ("p", 2.0, 0.35, 1, "pdb", "pd", "vdd")]
-BIAS_DEVICES += [("p", 0.42, 0.35, 1, f"codeb{bit}", f"code{bit}", "vdd") for bit in range(BITS)] + [("tap", "n")]
+BIAS_DEVICES += [("p", 1.0, 0.35, 1, f"codeb{bit}", f"code{bit}", "vdd") for bit in range(BITS)] + [("tap", "n")]
 BIAS_DEVICES += [("p", 4.0, 0.15, 1, f"gate{bit}", f"codeb{bit}", "rail") for bit in range(BITS)] + [("tap", "n")]
 # the code lines start well clear of the trunk ends
 left = EDGE + 10.0
@@ -608,14 +608,15 @@ for index, net in enumerate(LADDER):
         cuts(top, "via", 0.15, 0.17, x + 0.075, tracks[net][0] + 0.1, x + 0.225, tracks[net][1] - 0.1)
 right = right + 2.2 * len(heads) + 1.0
 
-# rail decoupling under the block, bottom plate on the tap row and top plate up to the rail track
-RAIL_MIM = 36.0
-mim(top, left, TAP_ROW[0] - 1.5 - RAIL_MIM, RAIL_MIM)
-box(top, "m3", left - 0.5, TAP_ROW[0] - 1.0, left + RAIL_MIM + 0.5, TAP_ROW[1])
-stack(top, "m1", "m3", left + 1.0, TAP_ROW[0] + 0.2, left + RAIL_MIM - 1.0, TAP_ROW[1] - 0.2)
-middle = left + RAIL_MIM / 2
-box(top, "m4", middle - 1.5, TAP_ROW[0] - 1.5, middle + 1.5, tracks["rail"][1] + 0.1)
-stack(top, "m2", "m4", middle - 1.3, tracks["rail"][0] + 0.05, middle + 1.3, tracks["rail"][1] - 0.05)
+# rail and pdb decoupling under the block, bottom plates on the tap row and top plates up to their tracks
+RAIL_MIM, PDB_MIM = 36.0, 10.0
+for x, size, net in ((left, RAIL_MIM, "rail"), (left + RAIL_MIM + 3.0, PDB_MIM, "pdb")):
+    mim(top, x, TAP_ROW[0] - 1.5 - size, size)
+    middle = x + size / 2
+    box(top, "m4", middle - 1.5, TAP_ROW[0] - 1.5, middle + 1.5, tracks[net][1] + 0.1)
+    stack(top, "m2", "m4", middle - 1.3, tracks[net][0] + 0.05, middle + 1.3, tracks[net][1] - 0.05)
+box(top, "m3", left - 0.5, TAP_ROW[0] - 1.0, left + RAIL_MIM + 3.0 + PDB_MIM + 0.5, TAP_ROW[1])
+stack(top, "m1", "m3", left + 1.0, TAP_ROW[0] + 0.2, left + RAIL_MIM + 3.0 + PDB_MIM - 1.0, TAP_ROW[1] - 0.2)
 
 RIGHT = right + 1.0 + 1.4 * len(LINES)
 for net in BIAS_TRACKS:
