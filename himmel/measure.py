@@ -422,6 +422,303 @@ def command_margin(arguments):
     return _report(figures, [])
 
 
+# netlists and device stress
+
+KIT_MOSFET = re.compile(r"sky130_fd_pr__(?:special_)?([np])fet\w*")
+KIT_DEVICE = "sky130_fd_pr__"
+GROUNDS = ("0", "gnd")
+TERMINALS = ("drain", "gate", "source", "body")
+TERMINAL_PAIRS = (("gate", "drain"), ("gate", "source"), ("drain", "source"),
+                  ("gate", "body"), ("drain", "body"), ("source", "body"))
+
+
+class NetlistError(MeasureError):
+    """A netlist cannot be read or flattened."""
+
+
+class Mosfet:
+    """One kit MOSFET of a flattened netlist, its terminals as flat node names."""
+
+    def __init__(self, name, model, kind, nodes):
+        self.name = name
+        self.model = model
+        self.kind = kind
+        self.nodes = dict(zip(TERMINALS, nodes))
+
+    def __repr__(self):
+        return f"Mosfet({self.name!r}, {self.model!r})"
+
+
+def _spice_lines(path):
+    """Logical lines of a SPICE file in lower case, continuations joined, comments and control blocks dropped."""
+    try:
+        with open(path, encoding="ascii", errors="strict") as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        raise NetlistError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"{path}: cannot read ({error})") from None
+
+    lines, control = [], False
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = re.split(r"\s[$;]|^[$;]", raw, maxsplit=1)[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith(".control"):
+            control = True
+        if control:
+            control = not line.startswith(".endc")
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"{path}:{number}: continuation with no line before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    return [(number, _tokens(line)) for number, line in lines]
+
+
+def _tokens(line):
+    # parameters, braced expressions included, are dropped: only names and nodes are kept
+    line = re.sub(r"\s*=\s*", "=", line)
+    line = re.sub(r"\{[^{}]*\}", "0", line)
+    return [token for token in line.split() if "=" not in token and token != "params:"]
+
+
+def read_netlist(paths):
+    """Subcircuits and top-level instances of SPICE files, read together.
+
+    Returns (subcircuits, top), where subcircuits maps a name to (ports,
+    instances) and each instance is (name, nodes, model).
+    """
+    subcircuits, top = {}, []
+    for path in paths:
+        current = None
+        for number, tokens in _spice_lines(path):
+            head = tokens[0]
+            if head == ".subckt":
+                if current is not None:
+                    raise NetlistError(f"{path}:{number}: .subckt inside {current[0]}")
+                if len(tokens) < 2:
+                    raise NetlistError(f"{path}:{number}: .subckt with no name")
+                current = (tokens[1], tokens[2:], [])
+            elif head == ".ends":
+                if current is None:
+                    raise NetlistError(f"{path}:{number}: .ends with no .subckt")
+                name, ports, instances = current
+                if name in subcircuits:
+                    raise NetlistError(f"{path}:{number}: subcircuit {name} defined twice")
+                subcircuits[name] = (ports, instances)
+                current = None
+            elif head[0] in "xm":
+                if len(tokens) < 3:
+                    raise NetlistError(f"{path}:{number}: instance {head} names no model")
+                instance = (head, tokens[1:-1], tokens[-1])
+                (current[2] if current is not None else top).append(instance)
+        if current is not None:
+            raise NetlistError(f"{path}: subcircuit {current[0]} has no .ends")
+    return subcircuits, top
+
+
+def flatten_mosfets(subcircuits, top, instance):
+    """Every kit MOSFET under a top-level instance, with ngspice's flat node and device names."""
+    found = [item for item in top if item[0] == instance.lower()]
+    if len(found) != 1:
+        raise NetlistError(f"{len(found)} top-level instances named {instance!r}")
+    devices = []
+
+    def walk(name, nodes, model, path, depth):
+        if depth > 50:
+            raise NetlistError(f"{path}: subcircuits nest too deep")
+        match = KIT_MOSFET.fullmatch(model)
+        if match:
+            if len(nodes) != 4:
+                raise NetlistError(f"{path}: {model} with {len(nodes)} nodes, expected drain, gate, source, body")
+            devices.append(Mosfet(path, model, match.group(1), nodes))
+            return
+        if name[0] == "m":
+            raise NetlistError(f"{path}: MOSFET on model {model!r}, not a kit device")
+        if model.startswith(KIT_DEVICE):
+            return
+        if model not in subcircuits:
+            raise NetlistError(f"{path}: subcircuit {model!r} is not defined")
+        ports, instances = subcircuits[model]
+        if len(ports) != len(nodes):
+            raise NetlistError(f"{path}: {len(nodes)} nodes on {model}, which has {len(ports)} ports")
+        mapping = dict(zip(ports, nodes))
+        for child, child_nodes, child_model in instances:
+            flat = [node if node in GROUNDS else mapping.get(node, f"{path}.{node}") for node in child_nodes]
+            walk(child, flat, child_model, f"{path}.{child}", depth + 1)
+
+    name, nodes, model = found[0]
+    walk(name, nodes, model, name, 0)
+    if not devices:
+        raise NetlistError(f"no kit MOSFET under {instance!r}")
+    return devices
+
+
+def read_raw(path):
+    """A binary ngspice raw file of one real analysis, as Waveforms with its scale first."""
+    try:
+        with open(path, "rb") as handle:
+            content = handle.read(1 << 20)
+            size = handle.seek(0, 2)
+    except FileNotFoundError:
+        raise ReadError(f"{path}: file not found") from None
+    except OSError as error:
+        raise ReadError(f"{path}: cannot read ({error})") from None
+
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise ReadError(f"{path}: no binary section (a raw file written with filetype=binary)")
+    try:
+        header = content[:marker].decode("ascii").splitlines()
+    except UnicodeDecodeError:
+        raise ReadError(f"{path}: garbled header") from None
+    fields = {}
+    for index, line in enumerate(header):
+        key, _, value = line.partition(":")
+        fields.setdefault(key.strip().lower(), (index, value.strip()))
+    try:
+        count = int(fields["no. variables"][1])
+        points = int(fields["no. points"][1])
+        flags = fields["flags"][1].lower()
+        start = fields["variables"][0] + 1
+    except (KeyError, ValueError):
+        raise ReadError(f"{path}: header lacks the variable count, point count, flags or list") from None
+    if "complex" in flags:
+        raise ReadError(f"{path}: complex data, expected a real analysis")
+
+    names = []
+    for line in header[start:start + count]:
+        parts = line.split()
+        if len(parts) < 3 or parts[0] != str(len(names)):
+            raise ReadError(f"{path}: garbled variable list")
+        names.append(parts[1].lower())
+    if len(names) != count or count < 2:
+        raise ReadError(f"{path}: {len(names)} variables listed, header says {count}")
+
+    offset = marker + len(b"Binary:\n")
+    if size - offset != 8 * count * points:
+        raise ReadError(f"{path}: {size - offset} bytes of data, expected {8 * count * points}")
+    if points < 2:
+        raise ReadError(f"{path}: fewer than two points")
+
+    # mapped rather than read, because a run of the whole macro writes some 200 MB; columns are checked as used
+    data = np.memmap(path, dtype="<f8", mode="r", offset=offset, shape=(points, count))
+    if not np.all(np.isfinite(data[:, 0])) or np.any(np.diff(data[:, 0]) <= 0):
+        raise ReadError(f"{path}: {names[0]} does not increase")
+    return Waveforms(path, names, data)
+
+
+class Stress:
+    """The worst terminal pair and the most forward junction of each device over one window."""
+
+    def __init__(self, devices, waves, window):
+        time = waves.scale
+        inside = (time >= window[0]) & (time <= window[1])
+        if time[0] > window[0] or time[-1] < window[1] or np.count_nonzero(inside) < 2:
+            raise MeasureError(f"{waves.path}: run from {time[0]:g} to {time[-1]:g} s does not cover "
+                               f"the window {window[0]:g} to {window[1]:g} s")
+        self.path = waves.path
+        self.devices = devices
+        time = time[inside]
+        cache = {}
+
+        def voltage(node):
+            if node not in cache:
+                cache[node] = np.zeros(len(time)) if node in GROUNDS else np.array(waves.real(node)[inside])
+                if not np.all(np.isfinite(cache[node])):
+                    raise ReadError(f"{waves.path}: node {node} has a value that is not finite")
+            return cache[node]
+
+        self.pair, self.junction = [], []
+        for device in devices:
+            v = {terminal: voltage(node) for terminal, node in device.nodes.items()}
+            best = (-1.0, None, 0.0)
+            for a, b in TERMINAL_PAIRS:
+                difference = np.abs(v[a] - v[b])
+                k = int(np.argmax(difference))
+                if difference[k] > best[0]:
+                    best = (float(difference[k]), (a, b), float(time[k]))
+            self.pair.append(best)
+
+            # a forward junction is a body above an n drain or source, or below a p one
+            sign = 1.0 if device.kind == "n" else -1.0
+            best = (-math.inf, None, 0.0)
+            for terminal in ("drain", "source"):
+                forward = sign * (v["body"] - v[terminal])
+                k = int(np.argmax(forward))
+                if forward[k] > best[0]:
+                    best = (float(forward[k]), terminal, float(time[k]))
+            self.junction.append(best)
+
+    def worst(self, kind, group=None):
+        """(value, device, detail, time) of the worst device, optionally within a group."""
+        records = self.pair if kind == "pair" else self.junction
+        candidates = [k for k, device in enumerate(self.devices) if group is None or _group(device) == group]
+        if not candidates:
+            raise MeasureError(f"no device in group {group!r}")
+        k = max(candidates, key=lambda index: records[index][0])
+        value, detail, time = records[k]
+        return value, self.devices[k], detail, time
+
+
+def _group(device):
+    # the block below the named instance: xdut.xcore.x5 is in xcore, a device directly under it in the instance
+    parts = device.name.split(".")
+    return parts[1] if len(parts) > 2 else parts[0]
+
+
+def _describe(record, label):
+    value, device, detail, time = record
+    if isinstance(detail, tuple):
+        a, b = detail
+        where = f"{a} to {b}, {device.nodes[a]} to {device.nodes[b]}"
+    else:
+        where = f"{detail} {device.nodes[detail]} to body {device.nodes['body']}"
+    return f"{value:.4f} V at {label}, {time * 1e9:.2f} ns: {device.name} ({device.model}) {where}"
+
+
+def command_stress(arguments):
+    subcircuits, top = read_netlist(arguments.netlist)
+    devices = [device for instance in arguments.instance for device in flatten_mosfets(subcircuits, top, instance)]
+    codes = arguments.codes.split(",")
+    if len(codes) != len(arguments.files):
+        raise MeasureError(f"{len(codes)} codes given for {len(arguments.files)} raw files")
+
+    windows = {"steady": tuple(arguments.steady), "release": (arguments.release, arguments.steady[1])}
+    results = {name: [] for name in windows}
+    for code, path in zip(codes, arguments.files):
+        waves = read_raw(path)
+        for name, window in windows.items():
+            results[name].append((f"code {code}", Stress(devices, waves, window)))
+        del waves
+
+    figures, lines = {}, []
+
+    def pick(name, figure, kind, group=None):
+        label, record = max(((label, stress.worst(kind, group)) for label, stress in results[name]),
+                            key=lambda item: item[1][0])
+        figures[figure] = record[0]
+        lines.append(f"worst {figure}: {_describe(record, label)}")
+
+    for kind, figure in (("pair", "max_device"), ("junction", "junction_forward")):
+        pick("steady", f"{figure}_v", kind)
+        pick("release", f"{figure}_start_v", kind)
+    for kind, figure in (("pair", "max_device"), ("junction", "junction_forward")):
+        for group in sorted({_group(device) for device in devices}):
+            pick("steady", f"{figure}_{group}_v", kind, group)
+        for label, stress in results["steady"]:
+            figures[f"{figure}_code{label.split()[-1]}_v"] = stress.worst(kind)[0]
+
+    print(f"devices: {len(devices)} kit MOSFETs under {', '.join(arguments.instance)}")
+    status = _report(figures, [])
+    for line in lines:
+        print(line)
+    return status
+
+
 def parser():
     top = argparse.ArgumentParser(
         prog="python3 -m himmel.measure",
@@ -465,6 +762,22 @@ def parser():
     margin.add_argument("--freq-name", default="frequency", help="name of the scale column (frequency)")
     margin.add_argument("--codes", help="comma-separated code labels, one for each pair (0,31)")
     margin.set_defaults(handler=command_margin)
+
+    stress = commands.add_parser(
+        "stress", help="largest terminal-pair voltage and most forward junction of every MOSFET",
+        description="Flattens every kit MOSFET under --instance from the netlists, reads each binary raw file "
+                    "and prints max_device_v and junction_forward_v over --steady, max_device_start_v and "
+                    "junction_forward_start_v from --release to the end of --steady, and the steady figures "
+                    "of each block below the instance and of each code. The worst device of each figure is "
+                    "named on a line of its own.")
+    stress.add_argument("files", nargs="+", metavar="RAW", help="binary ngspice raw files, one a run")
+    stress.add_argument("--netlist", nargs="+", required=True, help="SPICE files holding the instance and its cells")
+    stress.add_argument("--instance", nargs="+", required=True, help="top-level instances whose MOSFETs are read")
+    stress.add_argument("--codes", required=True, help="comma-separated bank codes of the raw files (0,31,30)")
+    stress.add_argument("--steady", nargs=2, type=spice_number, required=True, metavar=("FROM", "TO"),
+                        help="steady window (s)")
+    stress.add_argument("--release", type=spice_number, required=True, help="start of the release window (s)")
+    stress.set_defaults(handler=command_stress)
     return top
 
 

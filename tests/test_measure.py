@@ -483,3 +483,192 @@ def test_cli_missing_vector_fails(tmp_path):
     result = run_cli("steady", path, "--vdd", "1.8", "--clock", "clk_buf", "--diff", "tankp", "tankn")
     assert result.returncode != 0
     assert "clk_buf" in result.stderr
+
+
+# device stress
+
+STRESS_NETLIST = CASES / "stress_netlist.sp"
+STRESS_NODES = ["v(in)", "v(out)", "v(vdd)", "v(xdut.n1)", "v(xdut.xfirst.mid)", "v(xdut.xsecond.mid)"]
+
+
+def write_raw(path, names, columns):
+    header = ["Title: made-up waveforms", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
+    header += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(header) + "\nBinary:\n").encode("ascii"))
+        handle.write(np.column_stack(columns).astype("<f8").tobytes())
+    return path
+
+
+def stress_file(path, step=0.25, spike=2.4, drop=None):
+    # 1 GHz on a 10 ps grid, so every peak falls on a sample
+    time = np.arange(1001) * 1e-11
+    phase = np.sin(2 * math.pi * 1e9 * time)
+    out = np.where((time >= 2.0e-9) & (time <= 2.1e-9), spike, 1.8)
+    columns = {
+        "v(in)": 0.9 + 0.9 * phase,
+        "v(out)": out,
+        "v(vdd)": np.full_like(time, 1.8),
+        "v(xdut.n1)": 0.9 - 1.0 * phase,
+        "v(xdut.xfirst.mid)": np.full_like(time, 1.8),
+        "v(xdut.xsecond.mid)": np.where(time >= 5e-9, 1.8 + step, 1.8),
+    }
+    names = [name for name in STRESS_NODES if name != drop]
+    return write_raw(path, ["time", *names], [time, *(columns[name] for name in names)])
+
+
+def stress_cli(*files, codes="0", netlist=STRESS_NETLIST):
+    return run_cli("stress", *files, "--codes", codes, "--netlist", netlist, "--instance", "xdut",
+                   "--steady", "6n", "10n", "--release", "1n")
+
+
+def test_netlist_flattens_kit_mosfets():
+    subcircuits, top = measure.read_netlist([STRESS_NETLIST])
+    devices = {device.name: device for device in measure.flatten_mosfets(subcircuits, top, "xdut")}
+    assert sorted(devices) == ["xdut.xfirst.xn", "xdut.xfirst.xp", "xdut.xsecond.xn", "xdut.xsecond.xp"]
+    assert devices["xdut.xfirst.xn"].nodes == {"drain": "xdut.n1", "gate": "in", "source": "0", "body": "0"}
+    assert devices["xdut.xsecond.xp"].nodes == {"drain": "out", "gate": "xdut.n1", "source": "xdut.xsecond.mid",
+                                                "body": "vdd"}
+    assert devices["xdut.xfirst.xn"].kind == "n"
+    assert devices["xdut.xsecond.xp"].kind == "p"
+    assert devices["xdut.xsecond.xp"].model == "sky130_fd_pr__pfet_01v8_lvt"
+
+
+def test_netlist_undefined_cell_fails(tmp_path):
+    path = tmp_path / "top.sp"
+    path.write_text(STRESS_NETLIST.read_text().replace("xdut in out vdd 0 macro", "xdut in out vdd 0 macro2"))
+    subcircuits, top = measure.read_netlist([path])
+    with pytest.raises(measure.NetlistError, match="macro2"):
+        measure.flatten_mosfets(subcircuits, top, "xdut")
+
+
+def test_netlist_port_count_fails(tmp_path):
+    path = tmp_path / "top.sp"
+    path.write_text(STRESS_NETLIST.read_text().replace("xdut in out vdd 0 macro", "xdut in out vdd macro"))
+    subcircuits, top = measure.read_netlist([path])
+    with pytest.raises(measure.NetlistError, match="3 nodes"):
+        measure.flatten_mosfets(subcircuits, top, "xdut")
+
+
+def test_netlist_missing_instance_fails():
+    subcircuits, top = measure.read_netlist([STRESS_NETLIST])
+    with pytest.raises(measure.NetlistError, match="xcore"):
+        measure.flatten_mosfets(subcircuits, top, "xcore")
+
+
+def test_stress_known_answers(tmp_path):
+    subcircuits, top = measure.read_netlist([STRESS_NETLIST])
+    devices = measure.flatten_mosfets(subcircuits, top, "xdut")
+    waves = measure.read_raw(stress_file(tmp_path / "a.raw"))
+    stress = measure.Stress(devices, waves, (6e-9, 10e-9))
+
+    value, device, pair, _ = stress.worst("pair")
+    assert value == pytest.approx(2.15, abs=1e-9)
+    assert (device.name, pair) == ("xdut.xsecond.xp", ("gate", "source"))
+    value, device, terminal, _ = stress.worst("junction")
+    assert value == pytest.approx(0.25, abs=1e-9)
+    assert (device.name, terminal) == ("xdut.xsecond.xp", "source")
+
+    # an n drain 0.1 V below its body and a p drain 0.1 V above its body are both forward
+    assert stress.worst("pair", "xfirst")[0] == pytest.approx(1.9, abs=1e-9)
+    value, device, terminal, _ = stress.worst("junction", "xfirst")
+    assert value == pytest.approx(0.1, abs=1e-9)
+    assert terminal == "drain"
+    forward = {d.name: record[0] for d, record in zip(devices, stress.junction)}
+    assert forward["xdut.xfirst.xn"] == pytest.approx(0.1, abs=1e-9)
+    assert forward["xdut.xfirst.xp"] == pytest.approx(0.1, abs=1e-9)
+    assert forward["xdut.xsecond.xn"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_stress_windows(tmp_path):
+    subcircuits, top = measure.read_netlist([STRESS_NETLIST])
+    devices = measure.flatten_mosfets(subcircuits, top, "xdut")
+    waves = measure.read_raw(stress_file(tmp_path / "a.raw"))
+    stress = measure.Stress(devices, waves, (1e-9, 10e-9))
+    value, device, pair, time = stress.worst("pair")
+    assert value == pytest.approx(2.4, abs=1e-9)
+    assert (device.name, pair) == ("xdut.xsecond.xn", ("drain", "source"))
+    assert 2.0e-9 <= time <= 2.1e-9
+    assert stress.worst("junction")[0] == pytest.approx(0.6, abs=1e-9)
+    with pytest.raises(MeasureError, match="window"):
+        measure.Stress(devices, waves, (6e-9, 12e-9))
+
+
+def test_cli_stress_prints_worst_code(tmp_path):
+    first = stress_file(tmp_path / "a.raw")
+    second = stress_file(tmp_path / "b.raw", step=0.35)
+    result = stress_cli(first, second, codes="0,31")
+    assert result.returncode == 0, result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    assert figures["max_device_v"] == pytest.approx(2.25, abs=1e-6)
+    assert figures["junction_forward_v"] == pytest.approx(0.35, abs=1e-6)
+    assert figures["max_device_start_v"] == pytest.approx(2.4, abs=1e-6)
+    assert figures["junction_forward_start_v"] == pytest.approx(0.6, abs=1e-6)
+    assert figures["max_device_code0_v"] == pytest.approx(2.15, abs=1e-6)
+    assert figures["max_device_xfirst_v"] == pytest.approx(1.9, abs=1e-6)
+    assert figures["junction_forward_xsecond_v"] == pytest.approx(0.35, abs=1e-6)
+    assert ("worst max_device_v: 2.2500 V at code 31" in result.stdout
+            and "xdut.xsecond.xp (sky130_fd_pr__pfet_01v8_lvt) gate to source" in result.stdout)
+    assert "worst junction_forward_start_v: 0.6000 V at code 0" in result.stdout
+
+
+def test_cli_stress_missing_node_fails(tmp_path):
+    path = stress_file(tmp_path / "a.raw", drop="v(xdut.xsecond.mid)")
+    result = stress_cli(path)
+    assert result.returncode != 0
+    assert "xdut.xsecond.mid" in result.stderr
+    assert "max_device_v" not in result.stdout
+
+
+@pytest.mark.parametrize("damage", ["truncated", "text", "nan"])
+def test_cli_stress_garbled_raw_fails(tmp_path, damage):
+    path = stress_file(tmp_path / "a.raw")
+    content = path.read_bytes()
+    if damage == "truncated":
+        path.write_bytes(content[:-8])
+    elif damage == "text":
+        path.write_text(content.split(b"Binary:")[0].decode() + "Values:\n 0 0\n")
+    else:
+        data = np.frombuffer(content[-8 * 7 * 1001:], dtype="<f8").copy()
+        data[7 * 500 + 4] = np.nan
+        path.write_bytes(content[:-8 * 7 * 1001] + data.tobytes())
+    result = stress_cli(path)
+    assert result.returncode != 0
+    assert "measure:" in result.stderr
+    assert "max_device_v" not in result.stdout
+
+
+def test_cli_stress_codes_must_match_files(tmp_path):
+    result = stress_cli(stress_file(tmp_path / "a.raw"), codes="0,31")
+    assert result.returncode != 0
+    assert "codes" in result.stderr
+
+
+def test_stress_reads_what_ngspice_writes(tmp_path):
+    deck = tmp_path / "format.sp"
+    deck.write_text((CASES / "stress_format.sp").read_text())
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    subcircuits, top = measure.read_netlist([deck])
+    devices = measure.flatten_mosfets(subcircuits, top, "xdut")
+    assert len(devices) == 4
+    waves = measure.read_raw(tmp_path / "format_stress.raw")
+    stress = measure.Stress(devices, waves, (0.5e-9, 10e-9))
+    # edges overshoot the rails by some 60 mV, so the worst pair is a little above the supply
+    inside = waves.scale >= 0.5e-9
+
+    def across(a, b):
+        return [0.0 if node == "0" else waves.real(node)[inside] for node in (a, b)]
+
+    value, device, (a, b), _ = stress.worst("pair")
+    high, low = across(device.nodes[a], device.nodes[b])
+    assert 1.8 < value < 2.0
+    assert value == pytest.approx(float(np.max(np.abs(high - low))), abs=1e-12)
+    overshoot = float(np.max(waves.real("out")[inside]))
+    assert stress.worst("junction")[0] >= overshoot - 1.8 - 1e-12
