@@ -660,7 +660,7 @@ jumper(-1.0, "tailgate", tracks["tailgate"][0], gate_bus[1], [("m2", sum(tracks[
 jumper(1.0, "vbn", tracks["vbn"][0], VBN_LINE[1], [("m2", sum(tracks["vbn"]) / 2), ("m1", sum(VBN_LINE) / 2)])
 for x in (-20.0, 20.0):
     jumper(x, "vss", -line("vss")[1], mirror_bus["vss"][1],
-           [("m2", -sum(line("vss")) / 2), ("m1", RING_BOTTOM - TAP_WIDTH / 2), ("m2", sum(tracks["vss"]) / 2),
+           [("m2", -sum(line("vss")) / 2), ("m2", sum(tracks["vss"]) / 2),
             ("m2", sum(mirror_bus["vss"]) / 2)])
 jumper(22.0, "vdd", -line("vdd")[1], tracks["vdd"][1], [("m2", -sum(line("vdd")) / 2), ("m2", sum(tracks["vdd"]) / 2)])
 jumper(-22.0, "pd", -line("pd")[1], tracks["pd"][1], [("m2", -sum(line("pd")) / 2), ("m2", sum(tracks["pd"]) / 2)])
