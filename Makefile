@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all deps coil coil-update layout layout-update picture rtl gates test signoff check typical crossings plots clean
+.PHONY: all deps coil coil-update layout layout-update layout-checks rc picture rtl gates test signoff check typical crossings plots clean
 
 all: deps coil layout rtl gates
 
@@ -79,6 +79,23 @@ crossings: all
 	signoff sim $(CROSSINGS) margin --corner ss,ff_lowvdd,ss_lowrc,ff_highrc --at temp=-40,85 --samples 5 -j $(JOBS) --out $(CROSSINGS_OUT)/margin
 	signoff sim $(CROSSINGS) bufloop bufquiet bufstart divider counter --corner ss,ff_lowvdd,ss_lowrc,ff_highrc --at temp=-40,85 -j $(JOBS) --out $(CROSSINGS_OUT)/blocks
 	signoff sim $(CROSSINGS) tuning --corner ss_lowrc,ff_highrc --at temp=-40,85 -j $(JOBS) --out $(CROSSINGS_OUT)/tuning
+
+# once on the drawn core, outside CI: Magic's antenna ratios and the kit's density deck
+layout-checks: layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+	  $(CURDIR)/layout/antenna.tcl > antenna.log 2>&1
+	klayout -b -r $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/met_min_ca_density.lydrc -rd input=$(BUILD)/layout/vco_core.gds \
+	  -rd top_cell=vco_core -rd report=$(BUILD)/layout/density.xml > $(BUILD)/layout/density.log 2>&1
+	grep -i -A3 'antenna' $(BUILD)/layout/antenna.log | tail -20
+	grep -c '<item>' $(BUILD)/layout/density.xml || true
+
+# once outside CI: the core on Magic's RC extraction, ss at code 31 and tt at code 16, against the CI netlist
+RC_OUT ?= $(BUILD)/rc
+rc: all
+	signoff sim bench/core_rc.toml core --corner ss -j $(JOBS) --out $(RC_OUT)/rc_ss
+	signoff sim bench/core_rc.toml core --corner tt --at code=16 -j $(JOBS) --out $(RC_OUT)/rc_tt
+	signoff sim signoff/vco_core.toml core --corner ss -j $(JOBS) --out $(RC_OUT)/c_ss
+	signoff sim signoff/vco_core.toml core --corner tt --at code=16 -j $(JOBS) --out $(RC_OUT)/c_tt
 
 # datasheet plots and characteristics table from a sign-off run folder
 RUN ?= $(BUILD)/signoff/himmel_tank

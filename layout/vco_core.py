@@ -1,5 +1,6 @@
 import os
 import sys
+import tomllib
 
 import klayout.db as db
 import numpy as np
@@ -20,7 +21,7 @@ PAIR_RES = 20.0
 SLICE_MIM = 5.0
 SLICE_FINGER = 5.0
 SLICE_RES = 105.0
-FIXED_MIM = 12.6
+FIXED_MIM = 9.8
 BITS = 5
 
 # tail mirror with its gate diode among its fingers, and the guard ring round the tail
@@ -822,6 +823,14 @@ print("gate resistance a device: " + ", ".join(f"{name} {value:.2f} ohm" for nam
 print(f"loop inductance: spines {spine_loop * 1e12:.1f} pH, trunks {trunk_loop * 1e12:.1f} pH")
 size = top.dbbox()
 print(f"core {size.width():.1f} x {size.height():.1f} um")
+
+# the coil's leads come down over the core to the landing
+with open(os.path.join(os.path.dirname(__file__), "..", "design", "coil_geometry.toml"), "rb") as handle:
+    lead = tomllib.load(handle)["lead_length_um"]
+over = size.top - LANDING
+if lead < over:
+    raise SystemExit(f"coil leads of {lead:.1f} um stop short of the landing, {over:.1f} um inside the core")
+print(f"coil leads {lead:.1f} um: {over:.1f} um over the core to the landing, {lead - over:.1f} um clear of it")
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/vco_core.gds"
 os.makedirs(os.path.dirname(out), exist_ok=True)

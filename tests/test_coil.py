@@ -18,7 +18,7 @@ from himmel.coil.geometry import Geometry, path, validate  # noqa: E402
 from himmel.coil.model import (FREQUENCY, PiModel, coil_ladder, end_share_of,  # noqa: E402
                                inductance, inductance_pairwise,
                                ladder_impedance, pi_model, series_impedance, sheet_resistances,
-                               via_resistance, wheeler)
+                               via_resistance, wheeler, winding)
 from himmel.coil.netlist import read_geometry  # noqa: E402
 from himmel.coil.process import MET3, MET4, MET5, MU_0  # noqa: E402
 
@@ -298,7 +298,7 @@ def test_good_geometry_passes():
 
 def test_chosen_geometry_agrees_with_wheeler():
     geometry = read_geometry(DESIGN_GEOMETRY)
-    assert abs(inductance(geometry) / wheeler(geometry) - 1) < 0.10
+    assert abs(inductance(winding(geometry)) / wheeler(geometry) - 1) < 0.10
 
 
 def test_chosen_geometry_meets_its_targets():

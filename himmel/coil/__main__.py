@@ -2,7 +2,7 @@ import argparse
 import sys
 
 from .geometry import GeometryError
-from .model import inductance, wheeler
+from .model import inductance, wheeler, winding
 from .netlist import read_geometry, write
 from .search import search
 
@@ -13,7 +13,7 @@ def main(argv=None):
     run = commands.add_parser("search", help="search the geometry and write coil.sp")
     run.add_argument("--out", required=True)
     run.add_argument("--verbose", action="store_true")
-    check = commands.add_parser("wheeler", help="segment sum against modified Wheeler")
+    check = commands.add_parser("wheeler", help="segment sum of the winding against modified Wheeler")
     check.add_argument("--geometry", default="design/coil_geometry.toml")
     arguments = parser.parse_args(argv)
 
@@ -25,7 +25,7 @@ def main(argv=None):
 
     try:
         geometry = read_geometry(arguments.geometry)
-        segment = inductance(geometry)
+        segment = inductance(winding(geometry))
         closed = wheeler(geometry)
     except GeometryError as error:
         print(f"error: {error}", file=sys.stderr)

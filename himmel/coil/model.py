@@ -10,7 +10,7 @@ than the paper's values for one grounded end.
 
 import functools
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -54,6 +54,11 @@ def inductance_pairwise(geometry):
         for other in range(index + 1, len(starts)):
             total += 2 * eq.mutual_segments(start, end, starts[other], ends[other], geometry.width)
     return total
+
+
+def winding(geometry):
+    """The leads stopped at the outer turn's edge, since modified Wheeler has no term for them."""
+    return replace(geometry, lead_length=1e-9)
 
 
 def wheeler(geometry):

@@ -15,6 +15,8 @@ Q_LIMIT = 12.0
 # relative: every candidate within 1% of the best capped Q competes on area
 Q_TOLERANCE = 0.01
 SEED = 130
+# winding to the core's landing: 10 um clear of the core, then 93.5 um over it (layout/vco_core.py)
+LEAD_LENGTH = 103.5 * MICRON
 
 TURNS = (1, 2, 3, 4)
 WIDTH_RANGE = (1.6 * MICRON, 30 * MICRON)
@@ -61,7 +63,7 @@ def fit_inner_diameter(turns, width, spacing, stack, shield, series=None):
     Im(Z) comes back through the target on the wrong branch.
     """
     def error(inner):
-        geometry = Geometry(turns, width, spacing, inner, stack, shield)
+        geometry = Geometry(turns, width, spacing, inner, stack, shield, LEAD_LENGTH)
         given = None if series is None else series(geometry)
         return pi_model(geometry, series=given).effective_inductance(FREQUENCY) - TARGET_INDUCTANCE
 
@@ -111,13 +113,13 @@ def evaluate(turns, width, spacing, stack, shield):
     try:
         low = smallest_inner_diameter(turns, width, spacing, stack)
         guess = max(low, wheeler_inner_diameter(turns, width, spacing))
-        reference = validate(Geometry(turns, width, spacing, guess, stack, shield))
+        reference = validate(Geometry(turns, width, spacing, guess, stack, shield, LEAD_LENGTH))
         inner = fit_inner_diameter(turns, width, spacing, stack, shield, _scaled_series(reference))
     except GeometryError:
         return None
     if inner is None:
         return None
-    geometry = validate(Geometry(turns, width, spacing, inner, stack, shield))
+    geometry = validate(Geometry(turns, width, spacing, inner, stack, shield, LEAD_LENGTH))
     model = pi_model(geometry)
     return Candidate(geometry, model.quality(FREQUENCY), model.effective_inductance(FREQUENCY))
 
