@@ -84,8 +84,8 @@ crossings: all
 layout-checks: layout
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
 	  $(CURDIR)/layout/antenna.tcl > antenna.log 2>&1
-	klayout -b -r $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/met_min_ca_density.lydrc -rd input=$(BUILD)/layout/vco_core.gds \
-	  -rd top_cell=vco_core -rd report=$(BUILD)/layout/density.xml > $(BUILD)/layout/density.log 2>&1
+	klayout -b -r $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/met_min_ca_density.lydrc -rd input=$(CURDIR)/$(BUILD)/layout/vco_core.gds \
+	  -rd top_cell=vco_core -rd report=$(CURDIR)/$(BUILD)/layout/density.xml > $(BUILD)/layout/density.log 2>&1
 	grep -i -A3 'antenna' $(BUILD)/layout/antenna.log | tail -20
 	grep -c '<item>' $(BUILD)/layout/density.xml || true
 

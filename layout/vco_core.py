@@ -823,6 +823,7 @@ print("gate resistance a device: " + ", ".join(f"{name} {value:.2f} ohm" for nam
 print(f"loop inductance: spines {spine_loop * 1e12:.1f} pH, trunks {trunk_loop * 1e12:.1f} pH")
 size = top.dbbox()
 print(f"core {size.width():.1f} x {size.height():.1f} um")
+top.shapes(layout.layer(235, 4)).insert(size)
 
 # the coil's leads come down over the core to the landing
 with open(os.path.join(os.path.dirname(__file__), "..", "design", "coil_geometry.toml"), "rb") as handle:
