@@ -61,23 +61,33 @@ def small_row(cell, x, edge, far, devices, tracks, down, reach):
         centre = (x1 + x2) / 2
         cuts(cell, "via", 0.15, 0.17, centre - 0.075, low + 0.1, centre + 0.075, high - 0.1)
 
+    left_nets = {device[3] for device in devices if device[0] != "gap"}
     for device in devices:
+        if device[0] == "gap":
+            x += device[1]
+            continue
         kind, finger, length, left, gate, right = device
         y0 = edge if down else edge - finger
         outer = y0 + finger if down else y0
         x0 = x + 0.6
         centres, x, bus, contact = fet(cell, x0, y0, finger, length, kind, "bottom" if down else "top")
         for centre, net in zip(centres, (left, right)):
-            if net in tracks:
+            if net in tracks and net not in inner:
                 riser(centre - 0.13, centre + 0.13, edge - 0.1 * step, net)
+                # a track net that a stack also takes on its left strip is joined beyond the diffusion too
+                if net in left_nets:
+                    inner[net] = (centre, outer)
+                    box(cell, "m1", centre - 0.13, outer + 0.1 * step, centre + 0.13, outer - 0.45 * step)
             elif net in ("vdd", "vss"):
                 box(cell, "m1", centre - 0.13, outer + 0.1 * step, centre + 0.13, far)
             elif net in inner:
-                other = inner.pop(net)
+                other, other_outer = inner.pop(net)
                 box(cell, "m1", centre - 0.13, outer + 0.1 * step, centre + 0.13, outer - 0.45 * step)
                 box(cell, "m1", other - 0.13, outer - 0.19 * step, centre + 0.13, outer - 0.45 * step)
+                # a shorter partner reaches the bar with its own strip
+                box(cell, "m1", other - 0.13, other_outer + 0.1 * step, other + 0.13, outer - 0.45 * step)
             else:
-                inner[net] = centre
+                inner[net] = (centre, outer)
                 box(cell, "m1", centre - 0.13, outer + 0.1 * step, centre + 0.13, outer - 0.45 * step)
         box(cell, "m1", x0 - 0.6, bus[0], contact + 0.145, bus[1])
         riser(x0 - 0.6, x0 - 0.33, sum(bus) / 2, gate)
@@ -88,26 +98,30 @@ def small_row(cell, x, edge, far, devices, tracks, down, reach):
 top = layout.create_cell("vco_div2")
 
 # channel of met2 tracks
-TRACKS = ["out", "qb", "clk", "y", "x", "pd"]
+TRACKS = ["out", "qb", "clk", "y", "x", "b2", "pd"]
 TRACK_PITCH = 0.6
 tracks = {net: (-TRACK_PITCH * index - 0.3, -TRACK_PITCH * index) for index, net in enumerate(TRACKS)}
 channel_top = 1.2
 channel_bottom = -TRACK_PITCH * (len(TRACKS) - 1) - 1.5
 
-# stages left to right, each pfet over its nfets, stacks as two islands joined beyond their strips
+# stages left to right, each pfet over its nfets, stacks as two islands joined beyond their strips, the qb keeper last
 PFETS = [
-    ("p", 2.0, 0.15, "vdd", "qb", "a1"),
-    ("p", 2.0, 0.15, "a1", "clk", "x"),
-    ("p", 1.5, 0.15, "vdd", "clk", "y"),
-    ("p", 3.0, 0.18, "vdd", "y", "qb"),
+    # keeps the first gate riser clear of the one below it
+    ("gap", 0.6),
+    ("p", 4.0, 0.15, "vdd", "clk", "a1"),
+    ("p", 4.0, 0.15, "a1", "qb", "x"),
+    ("p", 0.42, 0.15, "vdd", "clk", "b2"),
+    ("p", 3.0, 0.15, "vdd", "clk", "y"),
+    ("p", 6.0, 0.18, "vdd", "y", "qb"),
     ("p", 2.0, 0.15, "vdd", "qb", "out"),
+    ("p", 0.42, 2.0, "vdd", "out", "qb"),
 ]
 NFETS = [
-    ("n", 1.0, 0.15, "vss", "qb", "x"),
-    ("n", 1.5, 0.15, "vss", "clk", "b2"),
-    ("n", 1.5, 0.15, "b2", "x", "y"),
-    ("n", 1.0, 0.15, "vss", "y", "b3"),
-    ("n", 1.0, 0.15, "b3", "clk", "qb"),
+    ("n", 2.0, 0.15, "vss", "qb", "x"),
+    ("n", 3.0, 0.15, "vss", "clk", "b2"),
+    ("n", 3.0, 0.15, "b2", "x", "y"),
+    ("n", 2.0, 0.15, "vss", "y", "b3"),
+    ("n", 2.0, 0.15, "b3", "clk", "qb"),
     ("n", 0.42, 0.15, "vss", "pd", "qb"),
     ("n", 1.0, 0.15, "vss", "qb", "out"),
 ]
