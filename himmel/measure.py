@@ -424,7 +424,10 @@ def command_margin(arguments):
 
 # netlists and device stress
 
-KIT_MOSFET = re.compile(r"sky130_fd_pr__(?:special_)?([np])fet\w*")
+KIT_MOSFET = re.compile(r"sky130_fd_pr__(?:special_|esd_)?([np])fet\w*")
+# kit devices with no thin oxide between their terminals. any other kit device fails the read, the MOS varactors
+# among them, so that no device is left unread.
+KIT_PASSIVE = re.compile(r"sky130_fd_pr__(?:cap_mim|cap_vpp|res|diode|ind|pnp|npn)_\w*")
 KIT_DEVICE = "sky130_fd_pr__"
 GROUNDS = ("0", "gnd")
 TERMINALS = ("drain", "gate", "source", "body")
@@ -538,8 +541,10 @@ def flatten_mosfets(subcircuits, top, instance):
             return
         if name[0] == "m":
             raise NetlistError(f"{path}: MOSFET on model {model!r}, not a kit device")
-        if model.startswith(KIT_DEVICE):
+        if KIT_PASSIVE.fullmatch(model):
             return
+        if model.startswith(KIT_DEVICE):
+            raise NetlistError(f"{path}: kit device {model!r} is neither a MOSFET nor a passive the stress bench knows")
         if model not in subcircuits:
             raise NetlistError(f"{path}: subcircuit {model!r} is not defined")
         ports, instances = subcircuits[model]

@@ -551,6 +551,25 @@ def test_netlist_port_count_fails(tmp_path):
         measure.flatten_mosfets(subcircuits, top, "xdut")
 
 
+def netlist_with_device(tmp_path, line):
+    path = tmp_path / "top.sp"
+    path.write_text(STRESS_NETLIST.read_text().replace("xc a y sky130_fd_pr__cap_mim_m3_1 w=5 l=5", line))
+    return measure.read_netlist([path])
+
+
+def test_netlist_unknown_kit_device_fails(tmp_path):
+    subcircuits, top = netlist_with_device(tmp_path, "xc a y vss sky130_fd_pr__cap_var_lvt w=5 l=5")
+    with pytest.raises(measure.NetlistError, match="cap_var_lvt"):
+        measure.flatten_mosfets(subcircuits, top, "xdut")
+
+
+def test_netlist_reads_esd_mosfets(tmp_path):
+    subcircuits, top = netlist_with_device(tmp_path, "xc a y vss vss sky130_fd_pr__esd_nfet_g5v0d10v5 w=5 l=5")
+    devices = {device.name: device for device in measure.flatten_mosfets(subcircuits, top, "xdut")}
+    assert len(devices) == 5
+    assert devices["xdut.xc"].nodes == {"drain": "in", "gate": "out", "source": "0", "body": "0"}
+
+
 def test_netlist_missing_instance_fails():
     subcircuits, top = measure.read_netlist([STRESS_NETLIST])
     with pytest.raises(measure.NetlistError, match="xcore"):
