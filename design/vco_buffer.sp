@@ -56,4 +56,5 @@ xsidep inp o1p o1p o2p o2n o3p pd pdb pdb vss vdd pd vdd vss vco_buffer_half
 xsiden inn o1n o1n o2n o2p o3n pd pdb vdd pd pdb vss vdd vss vco_buffer_half
 
 xdrive o3p out vdd vss vco_buffer_driver
+xload o3n vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 25 fF, near the driver's input, because the unloaded o3n rang to 2.10 V at ff, -40 C
 .ends vco_buffer
