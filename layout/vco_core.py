@@ -591,7 +591,8 @@ for x in (-9.5, -4.5, 4.5, 9.5):
     box(top, "m2", x - 1.0, mirror_bus["tail"][0] + 0.5, x + 1.0, nbus["tail"][1])
 
 # tail bias devices under the mirror, channel between
-TAIL_TRACKS = ["vss", "refgate", "tailgate", "vbn", "vbp", "rep", "repb", "pdb", "pd", "ibias", "refsrc", "copysrc", "vdd"]
+# pd runs along the ring bar and vss, away from pdb and ibias, so its edges do not kick pdb below vss at release
+TAIL_TRACKS = ["pd", "vss", "refgate", "tailgate", "vbn", "vbp", "rep", "repb", "pdb", "refsrc", "ibias", "copysrc", "vdd"]
 channel_top = MY - TAIL_FINGER - 2.5
 tracks = {net: (channel_top - 0.8 * index - 0.4, channel_top - 0.8 * index) for index, net in enumerate(TAIL_TRACKS)}
 edge = channel_top - 0.8 * len(TAIL_TRACKS) - 1.2
