@@ -31,7 +31,7 @@ xcounter clk_ref pd clk_ok counter_vdd 0 wakeup_counter
 xcok clk_ok 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 10 fF of output wire
 
 .control
-save i(vdd) i(vibias) i(vcounter) v(tankp) v(tankn)
+save i(vdd) i(vibias) i(vcounter) v(tankp) v(tankn) v(ibias)
 
 * macro run, less the counter's branch
 tran 10p 50.04u 0 2n
@@ -42,10 +42,12 @@ meas tran counter_late avg i(vcounter) from=40.04u to=50.04u > /dev/null
 meas tran vdd_early avg i(vdd) from=30.04u to=40.04u > /dev/null
 meas tran pin_early avg i(vibias) from=30.04u to=40.04u > /dev/null
 meas tran counter_early avg i(vcounter) from=30.04u to=40.04u > /dev/null
+meas tran pin_level avg v(ibias) from=40.04u to=50.04u > /dev/null
 let running_v = running
 let macro_ua = (-vdd_late - counter_late + pin_late)*1e6
 let macro_30us_ua = (-vdd_early - counter_early + pin_early)*1e6
 let pin_ua = pin_late*1e6
+let pin_pd_v = pin_level
 set macro_plot = $curplot
 
 * counter run
@@ -72,5 +74,6 @@ let ipd_ua = ipd_macro_ua + ipd_counter_ua
 let ipd_30us_ua = {$macro_plot}.macro_30us_ua + ipd_counter_ua
 let pin_ua = {$macro_plot}.pin_ua
 let running_v = {$macro_plot}.running_v
-print running_v pd_held_v clock_swing_v ipd_macro_ua ipd_counter_ua ipd_ua ipd_30us_ua pin_ua
+let pin_pd_v = {$macro_plot}.pin_pd_v
+print running_v pd_held_v clock_swing_v ipd_macro_ua ipd_counter_ua ipd_ua ipd_30us_ua pin_ua pin_pd_v
 .endc
