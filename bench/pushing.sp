@@ -5,7 +5,8 @@ himmel-tank supply pushing at the nominal code
 .csparam vdd={vdd}
 
 vdd vdd 0 {vdd}
-xibias ibias vdd 0 bench_ibias
+xibias ibias_src vdd 0 bench_ibias
+vibias ibias_src ibias 0
 xcode code0 code1 code2 code3 code4 0 bench_code
 
 * power-down held low from the start, so the tail bias is settled in the operating point
@@ -18,7 +19,7 @@ xcdiv clkdiv 0 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ about 30 fF, the divider
 
 .control
 set num_threads=1
-save v(tankp) v(tankn)
+save v(tankp) v(tankn) i(vibias) v(ibias)
 
 * constants live in the const plot, which every later plot can read
 * each run ends at 150 ns, once the pair bias and the bank's mid-supply node have settled
@@ -69,10 +70,17 @@ foreach supply $&vdd $raised_vdd
     * the offset from 2.5 GHz is kept, since a variable holds only six digits
     if (swing_high > floor) & (-swing_low > floor)
       let offset = 10 / ten_periods - target
+      meas tran pin_current avg i(vibias) from=$&first_rise to=$&last_rise > /dev/null
+      meas tran pin_voltage avg v(ibias) from=$&first_rise to=$&last_rise > /dev/null
+      let pin_ua = pin_current*1e6
       if $nominal_done = 0
         set nominal_offset = "$&offset"
+        set nominal_pin_ua = "$&pin_ua"
+        set nominal_pin_v = "$&pin_voltage"
       else
         set raised_offset = "$&offset"
+        set raised_pin_ua = "$&pin_ua"
+        set raised_pin_v = "$&pin_voltage"
       end
       set nominal_done = 1
     else
@@ -89,6 +97,10 @@ if $failed = 0
   echo "f_vdd_mhz = $&f_vdd_mhz"
   echo "f_raised_mhz = $&f_raised_mhz"
   echo "mhz_per_v = $&mhz_per_v"
+  echo "ibias_ua = $nominal_pin_ua"
+  echo "ibias_raised_ua = $raised_pin_ua"
+  echo "ibias_pin_v = $nominal_pin_v"
+  echo "ibias_pin_raised_v = $raised_pin_v"
 end
 .endc
 .end
