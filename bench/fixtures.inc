@@ -1,7 +1,7 @@
 * shared bench fixtures
 
 * pll bias stand-in
-* a pfet mirror from vdd, so the pin sees a real compliance and the power-down switch must block it
+* a pfet mirror with a real compliance, so the pin rises to this supply when the macro opens its diode in power-down
 .subckt bench_ibias out vdd vss
 xmdiode nb nb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 ireference nb vss {100u*ion}
