@@ -15,7 +15,9 @@ xrn xn bias vss sky130_fd_pr__res_high_po w=0.35 l=105
 .subckt vco_bank tankp tankn code0 code1 code2 code3 code4 pd vdd vss
 
 * power-down inverter
-xmpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=0.35 for leakage with vdd across it
+* the bank's logic runs from the rail, with its pfets in a well on the rail, so no logic node is
+* held at vdd while the tank ripples
+xmpdp pdb pd rail rail sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=0.35 for leakage with vdd across it in power-down
 xmpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds pdb against a fast pd edge
 
 * switch node bias ladder
@@ -42,45 +44,80 @@ xcpdb pdb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, so a fast pd edge l
 * code driver rail
 xcrail rail vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.9 pF; with up to 2.7 pF of gate lines at code 31 the 1 kohm tap settles in under 6.5 ns
 
-* bit 0 bias
-xmib0 codeb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.35 for leakage
-xmin0 codeb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds codeb while vmid falls through the off pass at release
-xmoff0 bias0 codeb0 vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an nfet passes vmid with 0.9 V of drive at ss, 1.62 V, where a pfet would sit near threshold; about 1 kohm against the 3 kohm of bit 4's 32 resistors
-xmon0 bias0 code0 vlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the off pass
-xmdp0 gate0 codeb0 rail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds a gate line while the tank's common mode moves at release and at power-down
-xmdn0 gate0 codeb0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the pfet
+* bit 0 input
+xmcp0 codeb0 code0 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the code pin meets only a pfet on the rail, so a pin at vdd never faces vss across a gate
+xrcl0 codeb0 load0 vss sky130_fd_pr__res_high_po w=0.35 l=105 $ 200 kohm to the ladder bottom, 20 mV or more above vss, so codeb never sits at vss under a pin at vdd
+xrcm0 load0 bottom vss sky130_fd_pr__res_high_po w=0.35 l=105
+xmip0 codei0 codeb0 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.35 for leakage with vdd across it in power-down
+xmin0 codei0 codeb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbp0 drive0 codei0 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn0 drive0 codei0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bit 1 bias
-xmib1 codeb1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmin1 codeb1 code1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff1 bias1 codeb1 vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmon1 bias1 code1 vlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdp1 gate1 codeb1 rail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn1 gate1 codeb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bit 0 bias and gate driver
+xmoff0 bias0 drive0 vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an nfet passes vmid with 0.8 V of drive at ss, 1.62 V, where a pfet would sit near threshold; about 1.5 kohm against the 3 kohm of bit 4's 32 resistors
+xmon0 bias0 codei0 vlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the off pass
+xmdp0 gate0 drive0 rail rail sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ holds a gate line while the tank ripples; l=0.35 for leakage with vdd across it in power-down, when every switch is off
+xmdn0 gate0 drive0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the pfet
 
-* bit 2 bias
-xmib2 codeb2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmin2 codeb2 code2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff2 bias2 codeb2 vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmon2 bias2 code2 vlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdp2 gate2 codeb2 rail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn2 gate2 codeb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bit 1 input
+xmcp1 codeb1 code1 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrcl1 codeb1 load1 vss sky130_fd_pr__res_high_po w=0.35 l=105
+xrcm1 load1 bottom vss sky130_fd_pr__res_high_po w=0.35 l=105
+xmip1 codei1 codeb1 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmin1 codei1 codeb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbp1 drive1 codei1 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn1 drive1 codei1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bit 3 bias
-xmib3 codeb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmin3 codeb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff3 bias3 codeb3 vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmon3 bias3 code3 vlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdp3 gate3 codeb3 rail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn3 gate3 codeb3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bit 1 bias and gate driver
+xmoff1 bias1 drive1 vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmon1 bias1 codei1 vlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdp1 gate1 drive1 rail rail sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmdn1 gate1 drive1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* bit 4 bias
-xmib4 codeb4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmin4 codeb4 code4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff4 bias4 codeb4 vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmon4 bias4 code4 vlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdp4 gate4 codeb4 rail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn4 gate4 codeb4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bit 2 input
+xmcp2 codeb2 code2 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrcl2 codeb2 load2 vss sky130_fd_pr__res_high_po w=0.35 l=105
+xrcm2 load2 bottom vss sky130_fd_pr__res_high_po w=0.35 l=105
+xmip2 codei2 codeb2 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmin2 codei2 codeb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbp2 drive2 codei2 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn2 drive2 codei2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 2 bias and gate driver
+xmoff2 bias2 drive2 vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmon2 bias2 codei2 vlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdp2 gate2 drive2 rail rail sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmdn2 gate2 drive2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bit 3 input
+xmcp3 codeb3 code3 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrcl3 codeb3 load3 vss sky130_fd_pr__res_high_po w=0.35 l=105
+xrcm3 load3 bottom vss sky130_fd_pr__res_high_po w=0.35 l=105
+xmip3 codei3 codeb3 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmin3 codei3 codeb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbp3 drive3 codei3 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn3 drive3 codei3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 3 bias and gate driver
+xmoff3 bias3 drive3 vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmon3 bias3 codei3 vlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdp3 gate3 drive3 rail rail sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmdn3 gate3 drive3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bit 4 input
+xmcp4 codeb4 code4 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrcl4 codeb4 load4 vss sky130_fd_pr__res_high_po w=0.35 l=105
+xrcm4 load4 bottom vss sky130_fd_pr__res_high_po w=0.35 l=105
+xmip4 codei4 codeb4 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmin4 codei4 codeb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbp4 drive4 codei4 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbn4 drive4 codei4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 4 bias and gate driver
+xmoff4 bias4 drive4 vmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmon4 bias4 codei4 vlow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdp4 gate4 drive4 rail rail sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmdn4 gate4 drive4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fixed capacitance
 * two plates crossed, so each tank node sees one top and one bottom plate
