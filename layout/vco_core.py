@@ -79,7 +79,7 @@ def small_row(cell, x, edge, devices, tracks, down):
             x += device[1]
             continue
         if kind == "tap":
-            net = "vss" if device[1] == "p" else "vdd"
+            net = device[2] if len(device) > 2 else "vss" if device[1] == "p" else "vdd"
             y1, y2 = (edge, edge + 2.0) if down else (edge - 2.0, edge)
             tap(cell, device[1], x, y1, x + TAP_WIDTH, y2)
             riser(x + 0.15, x + 0.45, y1 + 0.5 if down else y2 - 0.5, net)
@@ -687,25 +687,47 @@ for side in (-1, 1):
 # bank bias block beyond the right end of the bank
 LADDER = ["vdd", "rail"] + [f"top{index}" for index in range(2, 8)] + ["vmid"] + [f"mid{index}" for index in range(1, 5)] + ["vlow", "bottom"]
 # pd between the supplies and pdb beside the decoupled rail, so their fast edges reach no floating ladder tap
-BIAS_TRACKS = ["vss", "pd", "vdd", "pdb", "rail", "bottom", "vlow", "vmid"] + [f"codeb{bit}" for bit in range(BITS)]
-BIAS_TRACKS += [f"bias{bit}" for bit in range(BITS)] + [f"gate{bit}" for bit in range(BITS)]
+BIAS_TRACKS = ["vss", "vdd", "pdb", "rail", "bottom", "vlow", "vmid"]
+BIAS_TRACKS += [f"{net}{bit}" for net in ("codeb", "codei", "drive", "bias", "gate") for bit in range(BITS)]
 tracks = {f"code{bit}": CODE_LINE[bit] for bit in range(BITS)}
 base = CODE_LINE[-1][1] + 1.0
 tracks.update({net: (base + 0.8 * index, base + 0.8 * index + 0.4) for index, net in enumerate(BIAS_TRACKS)})
-BIAS_DEVICES = [("tap", "p"), ("n", 1.0, 0.15, 1, "pdb", "pd", "vss"), ("n", 4.0, 0.15, 1, "bottom", "pdb", "vss")]
+tracks["pd"] = (CODE_LINE[0][0] - 1.45, CODE_LINE[0][0] - 1.05)
+BIAS_DEVICES = [("tap", "p"), ("n", 4.0, 0.15, 1, "bottom", "pdb", "vss")]
 for bit in range(BITS):
     BIAS_DEVICES += [
-        ("n", 1.0, 0.15, 1, f"codeb{bit}", f"code{bit}", "vss"),
-        ("n", 2.0, 0.15, 1, f"bias{bit}", f"codeb{bit}", "vmid"),
-        ("n", 2.0, 0.15, 1, f"bias{bit}", f"code{bit}", "vlow"),
-        ("n", 4.0, 0.15, 1, f"gate{bit}", f"codeb{bit}", "vss"),
-    ] + [("tap", "p")] * (bit % 2)
-BIAS_DEVICES += [("tap", "p"), ("gap", 1.0), ("tap", "n"), ("p", 2.0, 0.35, 1, "pdb", "pd", "vdd")]
-BIAS_DEVICES += [("p", 1.0, 0.35, 1, f"codeb{bit}", f"code{bit}", "vdd") for bit in range(BITS)] + [("tap", "n")]
-BIAS_DEVICES += [("p", 4.0, 0.15, 1, f"gate{bit}", f"codeb{bit}", "rail") for bit in range(BITS)] + [("tap", "n")]
+        ("n", 1.0, 0.15, 1, f"codei{bit}", f"codeb{bit}", "vss"),
+        ("n", 1.0, 0.15, 1, f"drive{bit}", f"codei{bit}", "vss"),
+        ("n", 2.0, 0.15, 1, f"bias{bit}", f"drive{bit}", "vmid"),
+        ("n", 2.0, 0.15, 1, f"bias{bit}", f"codei{bit}", "vlow"),
+        ("n", 4.0, 0.15, 1, f"gate{bit}", f"drive{bit}", "vss"),
+        ("tap", "p"),
+    ]
+
+# every pfet of the block sits in one well on the rail
+PFETS = [("gap", 1.0), ("tap", "n", "rail"), ("p", 2.0, 0.35, 1, "pdb", "pd", "rail")]
+for bit in range(BITS):
+    PFETS += [
+        ("p", 1.0, 0.15, 1, f"codeb{bit}", f"code{bit}", "rail"),
+        ("p", 1.0, 0.35, 1, f"codei{bit}", f"codeb{bit}", "rail"),
+        ("p", 1.0, 0.15, 1, f"drive{bit}", f"codei{bit}", "rail"),
+    ] + [("tap", "n", "rail")] * (bit % 2)
+PFETS += [("tap", "n", "rail")]
+PFETS += [("p", 4.0, 0.35, 2, f"gate{bit}", f"drive{bit}", "rail") for bit in range(BITS)] + [("tap", "n", "rail")]
+
 # the code lines start well clear of the trunk ends
+# the two pd devices sit side by side, so pd runs only between them, under the code lines, and
+# drops straight to its line clear of the risers at the right
 left = EDGE + 10.0
-right = small_row(top, left, CODE_LINE[0][0] - 1.5, BIAS_DEVICES, tracks, False)
+row_edge = CODE_LINE[0][0] - 1.6
+pd_x = small_row(top, left, row_edge, BIAS_DEVICES, tracks, False)
+pfet_x = small_row(top, pd_x, row_edge, [("n", 1.0, 0.15, 1, "pdb", "pd", "vss"), ("tap", "p")], tracks, False)
+right = small_row(top, pfet_x, row_edge, PFETS, tracks, False)
+PD_RISER = pd_x - 0.6
+box(top, "m2", PD_RISER - 0.3, tracks["pd"][0], pfet_x + 2.7, tracks["pd"][1])
+box(top, "m3", PD_RISER - 0.15, -line("pd")[1], PD_RISER + 0.15, tracks["pd"][1])
+for y in (sum(tracks["pd"]) / 2, -sum(line("pd")) / 2):
+    stack(top, "m2", "m3", PD_RISER - 0.1, y - 0.1, PD_RISER + 0.1, y + 0.1)
 
 # ladder of equal units, folded, with its taps straight down to the tracks
 LADDER_UNIT, LADDER_WIDTH = 3.0, 1.41
@@ -745,6 +767,21 @@ for x, size, net in ((left, RAIL_MIM, "rail"), (left + RAIL_MIM + 3.0, PDB_MIM, 
 box(top, "m3", left - 0.5, TAP_ROW[0] - 1.0, left + RAIL_MIM + 3.0 + PDB_MIM + 0.5, TAP_ROW[1])
 stack(top, "m1", "m3", left + 1.0, TAP_ROW[0] + 0.2, left + RAIL_MIM + 3.0 + PDB_MIM - 1.0, TAP_ROW[1] - 0.2)
 
+# codeb loads under the block beside the decoupling, each two resistors joined at their lower heads
+# and risen on met3 to codeb and bottom
+LOAD_X = max(left + RAIL_MIM + 3.0 + PDB_MIM + 3.0, PD_RISER + 4.0)
+for bit in range(BITS):
+    pair = []
+    for index, net in enumerate(("bottom", f"codeb{bit}")):
+        x = LOAD_X + 2.2 * (2 * bit + index)
+        heads = resistor(top, x, TAP_ROW[0] - 1.0 - SLICE_RES - 2 * 2.08, SLICE_RES)
+        pair.append(heads[0])
+        upper = heads[1]
+        stack(top, "m1", "m3", x + 0.08, upper[1] + 0.4, x + 0.27, upper[3] - 0.4)
+        box(top, "m3", x - 0.05, upper[1] + 0.3, x + 0.4, tracks[net][1])
+        stack(top, "m2", "m3", x + 0.08, tracks[net][0] + 0.1, x + 0.27, tracks[net][1] - 0.1)
+    box(top, "m1", pair[0][0], pair[0][1] + 0.3, pair[1][2], pair[0][3] - 0.3)
+
 RIGHT = right + 1.0 + 1.4 * len(LINES)
 for net in BIAS_TRACKS:
     box(top, "m2", left - 1.0, tracks[net][0], RIGHT, tracks[net][1])
@@ -753,13 +790,11 @@ for bit, (low, high) in enumerate(CODE_LINE):
     label(top, "m2", f"code{bit}", RIGHT - 1.0, (low + high) / 2)
 
 # risers from the block to the lines above and below the bank
-for index, net in enumerate(LINES):
+for index, net in enumerate(LINES[:-1]):
     x = right + 1.7 + 1.4 * index
     low, high = line(net)
-    top_end = high if net != "pd" else tracks[net][1]
-    box(top, "m3", x - 0.4, -high, x + 0.4, top_end)
-    ends = [-(low + high) / 2, (tracks[net][0] + tracks[net][1]) / 2] + ([(low + high) / 2] if net != "pd" else [])
-    for y in ends:
+    box(top, "m3", x - 0.4, -high, x + 0.4, high)
+    for y in (-(low + high) / 2, (tracks[net][0] + tracks[net][1]) / 2, (low + high) / 2):
         stack(top, "m2", "m3", x - 0.25, y - 0.1, x + 0.25, y + 0.1)
 
 # tap row into the vss riser
@@ -771,7 +806,7 @@ stack(top, "m1", "m3", x - 0.25, sum(TAP_ROW) / 2 - 0.2, x + 0.25, sum(TAP_ROW) 
 for name in LINES:
     low, high = line(name)
     for sign in (1, -1) if name != "pd" else (-1,):
-        box(top, "m2", -EDGE, sign * low, RIGHT, sign * high)
+        box(top, "m2", -EDGE, sign * low, RIGHT if name != "pd" else PD_RISER + 0.5, sign * high)
 label(top, "m2", "vdd", 0, sum(line("vdd")) / 2)
 label(top, "m2", "vss", 0, -sum(line("vss")) / 2)
 label(top, "m2", "pd", 0, -sum(line("pd")) / 2)
