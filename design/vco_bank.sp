@@ -46,8 +46,7 @@ xcrail rail vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.9 pF; with up to 2.7 pF
 
 * bit 0 input
 xmcp0 codeb0 code0 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the code pin meets only a pfet on the rail, so a pin at vdd never faces vss across a gate
-xrcl0 codeb0 load0 vss sky130_fd_pr__res_high_po w=0.35 l=105 $ 200 kohm to the ladder bottom, 20 mV or more above vss, so codeb never sits at vss under a pin at vdd
-xrcm0 load0 bottom vss sky130_fd_pr__res_high_po w=0.35 l=105
+xrcl0 codeb0 bottom vss sky130_fd_pr__res_high_po w=0.35 l=105 $ 100 kohm to the ladder bottom, 20 mV or more above vss, so codeb never sits at vss under a pin at vdd
 xmip0 codei0 codeb0 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.35 for leakage with vdd across it in power-down
 xmin0 codei0 codeb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbp0 drive0 codei0 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,8 +60,7 @@ xmdn0 gate0 drive0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 
 * bit 1 input
 xmcp1 codeb1 code1 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrcl1 codeb1 load1 vss sky130_fd_pr__res_high_po w=0.35 l=105
-xrcm1 load1 bottom vss sky130_fd_pr__res_high_po w=0.35 l=105
+xrcl1 codeb1 bottom vss sky130_fd_pr__res_high_po w=0.35 l=105
 xmip1 codei1 codeb1 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmin1 codei1 codeb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbp1 drive1 codei1 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -76,8 +74,7 @@ xmdn1 gate1 drive1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 
 * bit 2 input
 xmcp2 codeb2 code2 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrcl2 codeb2 load2 vss sky130_fd_pr__res_high_po w=0.35 l=105
-xrcm2 load2 bottom vss sky130_fd_pr__res_high_po w=0.35 l=105
+xrcl2 codeb2 bottom vss sky130_fd_pr__res_high_po w=0.35 l=105
 xmip2 codei2 codeb2 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmin2 codei2 codeb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbp2 drive2 codei2 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,8 +88,7 @@ xmdn2 gate2 drive2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 
 * bit 3 input
 xmcp3 codeb3 code3 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrcl3 codeb3 load3 vss sky130_fd_pr__res_high_po w=0.35 l=105
-xrcm3 load3 bottom vss sky130_fd_pr__res_high_po w=0.35 l=105
+xrcl3 codeb3 bottom vss sky130_fd_pr__res_high_po w=0.35 l=105
 xmip3 codei3 codeb3 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmin3 codei3 codeb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbp3 drive3 codei3 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -106,8 +102,7 @@ xmdn3 gate3 drive3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 
 * bit 4 input
 xmcp4 codeb4 code4 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrcl4 codeb4 load4 vss sky130_fd_pr__res_high_po w=0.35 l=105
-xrcm4 load4 bottom vss sky130_fd_pr__res_high_po w=0.35 l=105
+xrcl4 codeb4 bottom vss sky130_fd_pr__res_high_po w=0.35 l=105
 xmip4 codei4 codeb4 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmin4 codei4 codeb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbp4 drive4 codei4 rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
