@@ -61,12 +61,15 @@ def stack(cell, low, high, x1, y1, x2, y2):
             cuts(cell, name, size, space, x1, y1, x2, y2)
 
 
-def small_row(cell, x, edge, devices, tracks, down):
+def small_row(cell, x, edge, devices, tracks, down, reach=None):
     """Small devices side by side, every terminal on met1 straight to its met2 track in the channel.
-    edge is the diffusion edge next to the channel, below the devices when down. Returns the right end."""
+    edge is the diffusion edge next to the channel, below the devices when down. Returns the right end.
+    reach, if given, collects the x of each riser by net."""
     wells = []
 
     def riser(x1, x2, start, net):
+        if reach is not None:
+            reach.setdefault(net, []).extend((x1, x2))
         low, high = tracks[net]
         box(cell, "m1", x1, start, x2, low if not down else high)
         box(cell, "m1", x1, low, x2, high)
@@ -720,9 +723,10 @@ PFETS += [("p", 4.0, 0.35, 2, f"gate{bit}", f"drive{bit}", "rail") for bit in ra
 # drops straight to its line clear of the risers at the right
 left = EDGE + 10.0
 row_edge = CODE_LINE[0][0] - 1.6
-pd_x = small_row(top, left, row_edge, BIAS_DEVICES, tracks, False)
-pfet_x = small_row(top, pd_x, row_edge, [("n", 1.0, 0.15, 1, "pdb", "pd", "vss"), ("tap", "p")], tracks, False)
-right = small_row(top, pfet_x, row_edge, PFETS, tracks, False)
+reach = {}
+pd_x = small_row(top, left, row_edge, BIAS_DEVICES, tracks, False, reach)
+pfet_x = small_row(top, pd_x, row_edge, [("n", 1.0, 0.15, 1, "pdb", "pd", "vss"), ("tap", "p")], tracks, False, reach)
+right = small_row(top, pfet_x, row_edge, PFETS, tracks, False, reach)
 PD_RISER = pd_x - 0.6
 box(top, "m2", PD_RISER - 0.3, tracks["pd"][0], pfet_x + 2.7, tracks["pd"][1])
 box(top, "m3", PD_RISER - 0.15, -line("pd")[1], PD_RISER + 0.15, tracks["pd"][1])
@@ -767,24 +771,26 @@ for x, size, net in ((left, RAIL_MIM, "rail"), (left + RAIL_MIM + 3.0, PDB_MIM, 
 box(top, "m3", left - 0.5, TAP_ROW[0] - 1.0, left + RAIL_MIM + 3.0 + PDB_MIM + 0.5, TAP_ROW[1])
 stack(top, "m1", "m3", left + 1.0, TAP_ROW[0] + 0.2, left + RAIL_MIM + 3.0 + PDB_MIM - 1.0, TAP_ROW[1] - 0.2)
 
-# codeb loads under the block beside the decoupling, each two resistors joined at their lower heads
-# and risen on met3 to codeb and bottom
+# codeb loads under the block, each risen on met3 to codeb at its upper head and to bottom on met1
+# and met3 from its lower head
 LOAD_X = max(left + RAIL_MIM + 3.0 + PDB_MIM + 3.0, PD_RISER + 4.0)
 for bit in range(BITS):
-    pair = []
-    for index, net in enumerate(("bottom", f"codeb{bit}")):
-        x = LOAD_X + 2.2 * (2 * bit + index)
-        heads = resistor(top, x, TAP_ROW[0] - 1.0 - SLICE_RES - 2 * 2.08, SLICE_RES)
-        pair.append(heads[0])
-        upper = heads[1]
-        stack(top, "m1", "m3", x + 0.08, upper[1] + 0.4, x + 0.27, upper[3] - 0.4)
-        box(top, "m3", x - 0.05, upper[1] + 0.3, x + 0.4, tracks[net][1])
-        stack(top, "m2", "m3", x + 0.08, tracks[net][0] + 0.1, x + 0.27, tracks[net][1] - 0.1)
-    box(top, "m1", pair[0][0], pair[0][1] + 0.3, pair[1][2], pair[0][3] - 0.3)
+    x = LOAD_X + 2.2 * bit
+    lower, upper = resistor(top, x, TAP_ROW[0] - 1.0 - SLICE_RES - 2 * 2.08, SLICE_RES)
+    for head, net, column in ((upper, f"codeb{bit}", x), (lower, "bottom", x + 1.1)):
+        box(top, "m1", x, head[1] + 0.1, column + 0.35, head[3] - 0.1)
+        stack(top, "m1", "m3", column + 0.08, head[1] + 0.4, column + 0.27, head[3] - 0.4)
+        box(top, "m3", column - 0.05, head[1] + 0.3, column + 0.4, tracks[net][1])
+        stack(top, "m2", "m3", column + 0.08, tracks[net][0] + 0.1, column + 0.27, tracks[net][1] - 0.1)
+        reach.setdefault(net, []).extend((column - 0.05, column + 0.4))
 
 RIGHT = right + 1.0 + 1.4 * len(LINES)
+# tracks of the bits' own nets run only as far as their risers, to keep codeb light for its load
 for net in BIAS_TRACKS:
-    box(top, "m2", left - 1.0, tracks[net][0], RIGHT, tracks[net][1])
+    if net[:-1] in ("codeb", "codei", "drive"):
+        box(top, "m2", min(reach[net]) - 0.3, tracks[net][0], max(reach[net]) + 0.3, tracks[net][1])
+    else:
+        box(top, "m2", left - 1.0, tracks[net][0], RIGHT, tracks[net][1])
 for bit, (low, high) in enumerate(CODE_LINE):
     box(top, "m2", left - 1.0, low, RIGHT, high)
     label(top, "m2", f"code{bit}", RIGHT - 1.0, (low + high) / 2)
