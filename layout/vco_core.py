@@ -696,7 +696,7 @@ tracks = {f"code{bit}": CODE_LINE[bit] for bit in range(BITS)}
 base = CODE_LINE[-1][1] + 1.0
 tracks.update({net: (base + 0.8 * index, base + 0.8 * index + 0.4) for index, net in enumerate(BIAS_TRACKS)})
 tracks["pd"] = (CODE_LINE[0][0] - 1.45, CODE_LINE[0][0] - 1.05)
-BIAS_DEVICES = [("tap", "p"), ("n", 4.0, 0.15, 1, "bottom", "pdb", "vss")]
+BIAS_DEVICES = [("tap", "p"), ("n", 4.0, 0.15, 2, "bottom", "pdb", "vss")]
 for bit in range(BITS):
     BIAS_DEVICES += [
         ("n", 1.0, 0.15, 1, f"codei{bit}", f"codeb{bit}", "vss"),
@@ -708,15 +708,17 @@ for bit in range(BITS):
     ]
 
 # every pfet of the block sits in one well on the rail
-PFETS = [("gap", 1.0), ("tap", "n", "rail"), ("p", 2.0, 0.35, 1, "pdb", "pd", "rail")]
+PFETS = [("gap", 1.0), ("tap", "n", "rail"), ("p", 4.0, 0.35, 1, "pdb", "pd", "rail")]
 for bit in range(BITS):
     PFETS += [
         ("p", 1.0, 0.15, 1, f"codeb{bit}", f"code{bit}", "rail"),
-        ("p", 1.0, 0.35, 1, f"codei{bit}", f"codeb{bit}", "rail"),
+        ("p", 2.0, 0.35, 1, f"codei{bit}", f"codeb{bit}", "rail"),
         ("p", 1.0, 0.15, 1, f"drive{bit}", f"codei{bit}", "rail"),
     ] + [("tap", "n", "rail")] * (bit % 2)
 PFETS += [("tap", "n", "rail")]
-PFETS += [("p", 4.0, 0.35, 2, f"gate{bit}", f"drive{bit}", "rail") for bit in range(BITS)] + [("tap", "n", "rail")]
+for bit in range(BITS):
+    PFETS += [("p", 4.0, 0.35, 4, f"gate{bit}", f"drive{bit}", "rail")] + [("tap", "n", "rail")] * (bit % 2)
+PFETS += [("tap", "n", "rail")]
 
 # the code lines start well clear of the trunk ends
 # the two pd devices sit side by side, so pd runs only between them, under the code lines, and
@@ -734,9 +736,9 @@ for y in (sum(tracks["pd"]) / 2, -sum(line("pd")) / 2):
     stack(top, "m2", "m3", PD_RISER - 0.1, y - 0.1, PD_RISER + 0.1, y + 0.1)
 
 # ladder of equal units, folded, with its taps straight down to the tracks
-LADDER_UNIT, LADDER_WIDTH = 3.0, 1.41
+LADDER_UNIT, LADDER_WIDTH, LADDER_PITCH = 3.0, 2.85, 3.6
 edge = tracks[BIAS_TRACKS[-1]][1] + 2.0
-heads = [resistor(top, right + 2.2 * index, edge, LADDER_UNIT, LADDER_WIDTH) for index in range(len(LADDER) - 1)]
+heads = [resistor(top, right + LADDER_PITCH * index, edge, LADDER_UNIT, LADDER_WIDTH) for index in range(len(LADDER) - 1)]
 for index, net in enumerate(LADDER):
     ends = []
     if index > 0:
@@ -759,7 +761,7 @@ for index, net in enumerate(LADDER):
             box(top, "m1", x2, low + 0.3, x + 0.3, high - 0.3)
         box(top, "m1", x, tracks[net][0], x + 0.3, low + 1.0)
         cuts(top, "via", 0.15, 0.17, x + 0.075, tracks[net][0] + 0.1, x + 0.225, tracks[net][1] - 0.1)
-right = right + 2.2 * len(heads) + 1.0
+right = right + LADDER_PITCH * len(heads) + 1.0
 
 # rail and pdb decoupling under the block, bottom plates on the tap row and top plates up to their tracks
 RAIL_MIM, PDB_MIM = 36.0, 10.0
