@@ -62,12 +62,15 @@ def stack(cell, low, high, x1, y1, x2, y2):
             cuts(cell, name, size, space, x1, y1, x2, y2)
 
 
-def small_row(cell, x, edge, devices, tracks, down):
+def small_row(cell, x, edge, devices, tracks, down, reach=None):
     """Small devices side by side, every terminal on met1 straight to its met2 track in the channel.
-    edge is the diffusion edge next to the channel, below the devices when down. Returns the right end."""
+    edge is the diffusion edge next to the channel, below the devices when down. Returns the right end.
+    reach, if given, collects the x of each riser by net."""
     wells = []
 
     def riser(x1, x2, start, net):
+        if reach is not None:
+            reach.setdefault(net, []).extend((x1, x2))
         low, high = tracks[net]
         box(cell, "m1", x1, start, x2, low if not down else high)
         box(cell, "m1", x1, low, x2, high)
@@ -80,7 +83,7 @@ def small_row(cell, x, edge, devices, tracks, down):
             x += device[1]
             continue
         if kind == "tap":
-            net = "vss" if device[1] == "p" else "vdd"
+            net = device[2] if len(device) > 2 else "vss" if device[1] == "p" else "vdd"
             y1, y2 = (edge, edge + 2.0) if down else (edge - 2.0, edge)
             tap(cell, device[1], x, y1, x + TAP_WIDTH, y2)
             riser(x + 0.15, x + 0.45, y1 + 0.5 if down else y2 - 0.5, net)
@@ -689,30 +692,55 @@ for side in (-1, 1):
 # bank bias block beyond the right end of the bank
 LADDER = ["vdd", "rail"] + [f"top{index}" for index in range(2, 8)] + ["vmid"] + [f"mid{index}" for index in range(1, 5)] + ["vlow", "bottom"]
 # pd between the supplies and pdb beside the decoupled rail, so their fast edges reach no floating ladder tap
-BIAS_TRACKS = ["vss", "pd", "vdd", "pdb", "rail", "bottom", "vlow", "vmid"] + [f"codeb{bit}" for bit in range(BITS)]
-BIAS_TRACKS += [f"bias{bit}" for bit in range(BITS)] + [f"gate{bit}" for bit in range(BITS)]
+BIAS_TRACKS = ["vss", "vdd", "pdb", "rail", "bottom", "vlow", "vmid"]
+BIAS_TRACKS += [f"{net}{bit}" for net in ("codeb", "codei", "drive", "bias", "gate") for bit in range(BITS)]
 tracks = {f"code{bit}": CODE_LINE[bit] for bit in range(BITS)}
 base = CODE_LINE[-1][1] + 1.0
 tracks.update({net: (base + 0.8 * index, base + 0.8 * index + 0.4) for index, net in enumerate(BIAS_TRACKS)})
-BIAS_DEVICES = [("tap", "p"), ("n", 1.0, 0.15, 1, "pdb", "pd", "vss"), ("n", 4.0, 0.15, 1, "bottom", "pdb", "vss")]
+tracks["pd"] = (CODE_LINE[0][0] - 1.45, CODE_LINE[0][0] - 1.05)
+BIAS_DEVICES = [("tap", "p"), ("n", 4.0, 0.15, 2, "bottom", "pdb", "vss")]
 for bit in range(BITS):
     BIAS_DEVICES += [
-        ("n", 1.0, 0.15, 1, f"codeb{bit}", f"code{bit}", "vss"),
-        ("n", 2.0, 0.15, 1, f"bias{bit}", f"codeb{bit}", "vmid"),
-        ("n", 2.0, 0.15, 1, f"bias{bit}", f"code{bit}", "vlow"),
-        ("n", 4.0, 0.15, 1, f"gate{bit}", f"codeb{bit}", "vss"),
-    ] + [("tap", "p")] * (bit % 2)
-BIAS_DEVICES += [("tap", "p"), ("gap", 1.0), ("tap", "n"), ("p", 2.0, 0.35, 1, "pdb", "pd", "vdd")]
-BIAS_DEVICES += [("p", 1.0, 0.35, 1, f"codeb{bit}", f"code{bit}", "vdd") for bit in range(BITS)] + [("tap", "n")]
-BIAS_DEVICES += [("p", 4.0, 0.15, 1, f"gate{bit}", f"codeb{bit}", "rail") for bit in range(BITS)] + [("tap", "n")]
+        ("n", 1.0, 0.15, 1, f"codei{bit}", f"codeb{bit}", "vss"),
+        ("n", 1.0, 0.15, 1, f"drive{bit}", f"codei{bit}", "vss"),
+        ("n", 2.0, 0.15, 1, f"bias{bit}", f"drive{bit}", "vmid"),
+        ("n", 2.0, 0.15, 1, f"bias{bit}", f"codei{bit}", "vlow"),
+        ("n", 4.0, 0.15, 1, f"gate{bit}", f"drive{bit}", "vss"),
+        ("tap", "p"),
+    ]
+
+# every pfet of the block sits in one well on the rail
+PFETS = [("gap", 1.0), ("tap", "n", "rail"), ("p", 4.0, 0.35, 1, "pdb", "pd", "rail")]
+for bit in range(BITS):
+    PFETS += [
+        ("p", 1.0, 0.15, 1, f"codeb{bit}", f"code{bit}", "rail"),
+        ("p", 2.0, 0.35, 1, f"codei{bit}", f"codeb{bit}", "rail"),
+        ("p", 1.0, 0.15, 1, f"drive{bit}", f"codei{bit}", "rail"),
+    ] + [("tap", "n", "rail")] * (bit % 2)
+PFETS += [("tap", "n", "rail")]
+for bit in range(BITS):
+    PFETS += [("p", 4.0, 0.35, 4, f"gate{bit}", f"drive{bit}", "rail")] + [("tap", "n", "rail")] * (bit % 2)
+PFETS += [("tap", "n", "rail")]
+
 # the code lines start well clear of the trunk ends
+# the two pd devices sit side by side, so pd runs only between them, under the code lines, and
+# drops straight to its line clear of the risers at the right
 left = EDGE + 10.0
-right = small_row(top, left, CODE_LINE[0][0] - 1.5, BIAS_DEVICES, tracks, False)
+row_edge = CODE_LINE[0][0] - 1.6
+reach = {}
+pd_x = small_row(top, left, row_edge, BIAS_DEVICES, tracks, False, reach)
+pfet_x = small_row(top, pd_x, row_edge, [("n", 1.0, 0.15, 1, "pdb", "pd", "vss"), ("tap", "p")], tracks, False, reach)
+right = small_row(top, pfet_x, row_edge, PFETS, tracks, False, reach)
+PD_RISER = pd_x - 0.6
+box(top, "m2", PD_RISER - 0.3, tracks["pd"][0], pfet_x + 2.7, tracks["pd"][1])
+box(top, "m3", PD_RISER - 0.15, -line("pd")[1], PD_RISER + 0.15, tracks["pd"][1])
+for y in (sum(tracks["pd"]) / 2, -sum(line("pd")) / 2):
+    stack(top, "m2", "m3", PD_RISER - 0.1, y - 0.1, PD_RISER + 0.1, y + 0.1)
 
 # ladder of equal units, folded, with its taps straight down to the tracks
-LADDER_UNIT, LADDER_WIDTH = 3.0, 1.41
+LADDER_UNIT, LADDER_WIDTH, LADDER_PITCH = 3.0, 2.85, 3.6
 edge = tracks[BIAS_TRACKS[-1]][1] + 2.0
-heads = [resistor(top, right + 2.2 * index, edge, LADDER_UNIT, LADDER_WIDTH) for index in range(len(LADDER) - 1)]
+heads = [resistor(top, right + LADDER_PITCH * index, edge, LADDER_UNIT, LADDER_WIDTH) for index in range(len(LADDER) - 1)]
 for index, net in enumerate(LADDER):
     ends = []
     if index > 0:
@@ -735,7 +763,7 @@ for index, net in enumerate(LADDER):
             box(top, "m1", x2, low + 0.3, x + 0.3, high - 0.3)
         box(top, "m1", x, tracks[net][0], x + 0.3, low + 1.0)
         cuts(top, "via", 0.15, 0.17, x + 0.075, tracks[net][0] + 0.1, x + 0.225, tracks[net][1] - 0.1)
-right = right + 2.2 * len(heads) + 1.0
+right = right + LADDER_PITCH * len(heads) + 1.0
 
 # rail and pdb decoupling under the block, bottom plates on the tap row and top plates up to their tracks
 RAIL_MIM, PDB_MIM = 36.0, 10.0
@@ -747,21 +775,36 @@ for x, size, net in ((left, RAIL_MIM, "rail"), (left + RAIL_MIM + 3.0, PDB_MIM, 
 box(top, "m3", left - 0.5, TAP_ROW[0] - 1.0, left + RAIL_MIM + 3.0 + PDB_MIM + 0.5, TAP_ROW[1])
 stack(top, "m1", "m3", left + 1.0, TAP_ROW[0] + 0.2, left + RAIL_MIM + 3.0 + PDB_MIM - 1.0, TAP_ROW[1] - 0.2)
 
+# codeb loads under the block, each risen on met3 to codeb at its upper head and to bottom on met1
+# and met3 from its lower head
+LOAD_X = max(left + RAIL_MIM + 3.0 + PDB_MIM + 3.0, PD_RISER + 4.0)
+for bit in range(BITS):
+    x = LOAD_X + 2.2 * bit
+    lower, upper = resistor(top, x, TAP_ROW[0] - 1.0 - SLICE_RES - 2 * 2.08, SLICE_RES)
+    for head, net, column in ((upper, f"codeb{bit}", x), (lower, "bottom", x + 1.1)):
+        box(top, "m1", x, head[1] + 0.1, column + 0.35, head[3] - 0.1)
+        stack(top, "m1", "m3", column + 0.08, head[1] + 0.4, column + 0.27, head[3] - 0.4)
+        box(top, "m3", column - 0.05, head[1] + 0.3, column + 0.4, tracks[net][1])
+        stack(top, "m2", "m3", column + 0.08, tracks[net][0] + 0.1, column + 0.27, tracks[net][1] - 0.1)
+        reach.setdefault(net, []).extend((column - 0.05, column + 0.4))
+
 RIGHT = right + 1.0 + 1.4 * len(LINES)
+# tracks of the bits' own nets run only as far as their risers, to keep codeb light for its load
 for net in BIAS_TRACKS:
-    box(top, "m2", left - 1.0, tracks[net][0], RIGHT, tracks[net][1])
+    if net[:-1] in ("codeb", "codei", "drive"):
+        box(top, "m2", min(reach[net]) - 0.3, tracks[net][0], max(reach[net]) + 0.3, tracks[net][1])
+    else:
+        box(top, "m2", left - 1.0, tracks[net][0], RIGHT, tracks[net][1])
 for bit, (low, high) in enumerate(CODE_LINE):
     box(top, "m2", left - 1.0, low, RIGHT, high)
     label(top, "m2", f"code{bit}", RIGHT - 1.0, (low + high) / 2)
 
 # risers from the block to the lines above and below the bank
-for index, net in enumerate(LINES):
+for index, net in enumerate(LINES[:-1]):
     x = right + 1.7 + 1.4 * index
     low, high = line(net)
-    top_end = high if net != "pd" else tracks[net][1]
-    box(top, "m3", x - 0.4, -high, x + 0.4, top_end)
-    ends = [-(low + high) / 2, (tracks[net][0] + tracks[net][1]) / 2] + ([(low + high) / 2] if net != "pd" else [])
-    for y in ends:
+    box(top, "m3", x - 0.4, -high, x + 0.4, high)
+    for y in (-(low + high) / 2, (tracks[net][0] + tracks[net][1]) / 2, (low + high) / 2):
         stack(top, "m2", "m3", x - 0.25, y - 0.1, x + 0.25, y + 0.1)
 
 # tap row into the vss riser
@@ -773,7 +816,7 @@ stack(top, "m1", "m3", x - 0.25, sum(TAP_ROW) / 2 - 0.2, x + 0.25, sum(TAP_ROW) 
 for name in LINES:
     low, high = line(name)
     for sign in (1, -1) if name != "pd" else (-1,):
-        box(top, "m2", -EDGE, sign * low, RIGHT, sign * high)
+        box(top, "m2", -EDGE, sign * low, RIGHT if name != "pd" else PD_RISER + 0.5, sign * high)
 label(top, "m2", "vdd", 0, sum(line("vdd")) / 2)
 label(top, "m2", "vss", 0, -sum(line("vss")) / 2)
 label(top, "m2", "pd", 0, -sum(line("pd")) / 2)
