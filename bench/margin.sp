@@ -1,4 +1,4 @@
-* start-up margin: core negative conductance over tank loss at codes 0 and 31, with and without the coil trunks
+* start-up margin: core negative conductance over tank loss at codes 0 and 31
 .include ../design/himmel_tank.sp
 .include fixtures.inc
 .param vdd=1.8 beol_skew=0 code=0 ion=1
@@ -23,44 +23,32 @@ let idd_on = -i(vdd)
 set idd_on = "$&idd_on"
 print tail_vds_v
 
-* the trunks as drawn, then shortened to about 0.01 um for the core alone
-foreach trunk 1 0.0002
-  if $trunk = 1
-    set label = ""
-  else
-    set label = "_no_trunk"
-  end
-  alterparam vco_trunks trunk_scale=$trunk
+alterparam ion=1
+alterparam code=0
+reset
+ac lin 321 2.0e9 3.6e9
+let y = 1/(v(tankp)-v(tankn))
+wrdata on0.txt y
 
-  alterparam ion=1
-  alterparam code=0
-  reset
-  ac lin 321 2.0e9 3.6e9
-  let y = 1/(v(tankp)-v(tankn))
-  wrdata on0{$label}.txt y
+alterparam ion=0
+reset
+op
+let itail_ma = ($idd_on + i(vdd))*1e3
+print itail_ma
+ac lin 321 2.0e9 3.6e9
+let y = 1/(v(tankp)-v(tankn))
+wrdata off0.txt y
 
-  alterparam ion=0
-  reset
-  if $trunk = 1
-    op
-    let itail_ma = ($idd_on + i(vdd))*1e3
-    print itail_ma
-  end
-  ac lin 321 2.0e9 3.6e9
-  let y = 1/(v(tankp)-v(tankn))
-  wrdata off0{$label}.txt y
+alterparam ion=1
+alterparam code=31
+reset
+ac lin 321 2.0e9 3.6e9
+let y = 1/(v(tankp)-v(tankn))
+wrdata on31.txt y
 
-  alterparam ion=1
-  alterparam code=31
-  reset
-  ac lin 321 2.0e9 3.6e9
-  let y = 1/(v(tankp)-v(tankn))
-  wrdata on31{$label}.txt y
-
-  alterparam ion=0
-  reset
-  ac lin 321 2.0e9 3.6e9
-  let y = 1/(v(tankp)-v(tankn))
-  wrdata off31{$label}.txt y
-end
+alterparam ion=0
+reset
+ac lin 321 2.0e9 3.6e9
+let y = 1/(v(tankp)-v(tankn))
+wrdata off31.txt y
 .endc

@@ -116,8 +116,8 @@ xmdn4 gate4 drive4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 
 * fixed capacitance
 * two plates crossed, so each tank node sees one top and one bottom plate
-xcfp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ with the pair, coil and the extracted wiring it puts code 16 near 2.5 GHz at tt
-xcfn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+xcfp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7 $ with the pair, coil and the extracted wiring it puts code 16 near 2.5 GHz at tt
+xcfn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
 
 * bit 0
 xs0a tankp tankn gate0 bias0 vss vco_bank_slice

@@ -15,8 +15,8 @@ Q_LIMIT = 12.0
 # relative: every candidate within 1% of the best capped Q competes on area
 Q_TOLERANCE = 0.01
 SEED = 130
-# winding to the core's landing: 10 um clear of the core, then 93.5 um over it (layout/vco_core.py)
-LEAD_LENGTH = 103.5 * MICRON
+# winding to the core's landing: 10 um clear of the core, then 105.5 um over it (layout/vco_core.py)
+LEAD_LENGTH = 115.5 * MICRON
 
 TURNS = (1, 2, 3, 4)
 WIDTH_RANGE = (1.6 * MICRON, 30 * MICRON)
