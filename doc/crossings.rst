@@ -248,3 +248,99 @@ Margins at the crossings
 ------------------------
 
 The lowest start-up margin of the crossings is 3.15 at ff_highrc and 85 C, close to the locked ss corner at 85 C (3.11 in this run, 3.01 over the 200 samples of the last sign-off). The bank reaches 2.5 GHz at both passives crossings, with code 25 at ss_lowrc and codes 7 and 9 at ff_highrc, so 6 codes remain above the first and 7 below the second. The buffer loop has its lowest phase margin at ss_lowrc and -40 C (70.0 deg in the common mode), and its self-bias settles slowest at ff_highrc and 85 C (7.6 ns). The divider and the counter do not move with the crossings.
+
+Resistance extraction of the core
+---------------------------------
+
+The CI netlist of the core is Magic's capacitance extraction, and the generated design/vco_trunks.sp adds the spines and trunks from the coil's landing as the kit's met4 and met5 resistors with their partial inductance. ``make rc`` runs the core bench once on Magic's resistance and capacitance extraction (bench/core_rc.toml, parasitics = "rc", with the generated resistors shorted by wiring_r and their inductance kept) and once on the CI netlist, at ss, 85 C and code 31 and at tt, 27 C and code 16. Neither CI nor ``make check`` runs it.
+
+The figures below come from ``make rc`` on commit fb4c461 (extracted core, core bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - figure
+     - CI netlist
+     - RC extraction
+     - difference
+     - aim
+   * - ss, 85 C, code 31
+     - start-up margin
+     - 3.127
+     - 2.792
+     - -10.7%
+     - within 5%
+   * - ss, 85 C, code 31
+     - small-signal frequency
+     - 2250.9 MHz
+     - 2237.2 MHz
+     - -0.61%
+     -
+   * - tt, 27 C, code 16
+     - start-up margin
+     - 6.113
+     - 5.332
+     - -12.8%
+     -
+   * - tt, 27 C, code 16
+     - small-signal frequency
+     - 2566.6 MHz
+     - 2539.1 MHz
+     - -1.07%
+     - within 0.3%
+
+With 2 um fingers (commit ad61787) the same runs gave -11.3% in margin at ss and -0.43% in frequency at tt, so the 2 um fingers held 0.6% more of the frequency and almost no more margin. The frequency part was not decomposed on the 4 um drawing.
+
+Neither aim is met, so the CI netlist still overstates the margin of the drawn core. The margin at ss stays over its limit of 2 on both netlists. To find where the difference sits, copies of the RC netlist of commit 837b253 (the same pair, tail wiring and spines, before the bank's drivers were redrawn; margin 2.585 against 2.890 on the CI netlist) were run with one group of extracted resistors set to 0.1 mohm each, at ss, 85 C, code 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - resistors shorted
+     - margin
+     - change
+     - frequency change
+   * - none
+     - 2.585
+     -
+     -
+   * - tankp and tankn, all
+     - 2.787
+     - +0.202
+     - +6.7 MHz
+   * - tankp and tankn, 50 ohm and over (poly, contacts, metal mesh)
+     - 2.751
+     - +0.166
+     - +6.3 MHz
+   * - tankp and tankn, under 50 ohm
+     - 2.763
+     - +0.178
+     - +3.8 MHz
+   * - tankp and tankn, 36 to 40 ohm (nfet drain contacts)
+     - 2.586
+     - 0
+     - 0
+   * - vdd (pfet sources)
+     - 2.681
+     - +0.096
+     - -1.7 MHz
+   * - tail (nfet sources)
+     - 2.656
+     - +0.071
+     - -0.7 MHz
+   * - nfet gate lines
+     - 2.592
+     - +0.007
+     - +3.4 MHz
+   * - vss
+     - 2.594
+     - +0.009
+     - 0
+
+The groups overlap, so their changes do not add. The nfet drain contacts cost nothing, as expected for a drain in series with its own current. The source contacts of both pairs (585 ohm a p-diffusion cut and 185 ohm a n-diffusion cut in Magic's tech file) degenerate each device and cost about 0.17 together, and resistance inside the tank nets costs about 0.2. That group holds the pfet gates' poly and contacts, the vias to the coupling and bank MIMs and the metal mesh, and was not split further. None of this can be carried by resistors at the core's ports: a test that put 0.70 ohm of drain path at each tank port of the CI netlist took its margin from 2.89 to 2.23, because a port resistor lies in the loop of the whole tank current, not of the pair's own. The difference therefore stays open (signoff/pending, vco_core_rc).
+
+Antenna and density
+-------------------
+
+``make layout-checks`` runs Magic's ``antennacheck`` and the kit's density deck (libs.tech/klayout/drc/met_min_ca_density.lydrc) on the drawn core. On commit fb4c461 Magic reported no antenna violation, and the density deck wrote no item. The core's metal densities are 0.8% (li), 3.0% (met1), 8.8% (met2), 8.0% (met3), 10.9% (met4) and 8.6% (met5), so the core is far from the deck's 60% ceiling. The deck has no minimum density, and the core carries no fill of its own. Chip fill is kept out of the core and the coil, as the datasheet states.

@@ -11,7 +11,7 @@ Block diagram
                      VDD
                       |
            pfet pair, DC cross-coupled
-      TANKP ---------+--------- TANKN ---- coil, 2.0 nH, Q 11.9 (not drawn)
+      TANKP ---------+--------- TANKN ---- coil, 2.0 nH, Q 11.9, one turn (not drawn)
            nfet pair, gates coupled through MIM
                       | TAIL
            1:58 tail mirror on a pre-mirror, power-down switches
@@ -22,7 +22,9 @@ Block diagram
       TANKP/TANKN --MIM--> buffer --> CLK2G5 --> divide-by-2 --> CLKDIV
       CLK_REF, PD --> wake-up counter --> CLK_OK
 
-The pair, the tail and the bank form the drawn core (vco_core, 533.8 by 306.2 um). The coil, the buffer and the divider are placed beside it. The tank trunks from the core to the coil run on met4 and met5 in parallel, 18 um wide.
+The pair, the tail and the bank form the drawn core (vco_core, 652.5 by 319.2 um). The coil is one turn, 720 um across and 24.4 um wide on met4 and met5 in parallel, over a patterned shield. Its leads land on the core at two met5 spines over the pfet pair, 53.5 um above the centre of the tank trunks, and are 115.5 um long (10 um clear of the core and 105.5 um over it). The coil's model counts them. From the landing the spines run down to the nfet pair, and the tank trunks run from the spines to both halves of the bank on met4 and met5 in parallel, 18 um wide. The buffer and the divider are placed beside the core.
+
+Chip fill must be kept out of the core and of the coil with its leads, on every layer from diffusion to met5. The core carries no fill of its own, and its metal densities are 1 to 12% (the kit's density deck, run on the drawn core). The figures include no fill, so fill near the tank would add capacitance that no figure holds and that differs between TANKP and TANKN.
 
 .. image:: vco_core.png
    :width: 480
@@ -41,7 +43,7 @@ Ports
      - 1.62 to 1.98 V
    * - IBIAS
      - input
-     - 100 uA reference current, sunk into the tail mirror. A series switch blocks it in power-down, so the source may stay on.
+     - 100 uA reference current, sunk into the reference diode. The pin runs at 0.71 to 0.80 V over the corners, so the source must hold 100 uA into 0.80 V (0.82 V of headroom at 1.62 V). In power-down the diode is switched off at its source, the pin sinks under 1 nA and rises to the source's own supply, so the source may stay on.
    * - PD
      - input
      - power-down, active high, asynchronous. PD must be held high until VDD is within range, because the counter has no reset of its own.
@@ -90,6 +92,11 @@ Operating conditions
      - 100
      -
      - uA
+   * - IBIAS source compliance, from VDD
+     - 0.82
+     -
+     -
+     - V
    * - CLK_REF frequency
      -
      - 100
@@ -131,7 +138,7 @@ The start-up margin is the core's negative conductance over the tank loss at cod
 Power-down and wake-up
 ----------------------
 
-While PD is high the tail mirror, its pre-mirror, the bank's bias ladder and the buffer's self-bias are off, IBIAS is blocked and CLK2G5 is parked low. The counter's flip-flops are clocked from CLK_REF or PD, so the clock is parked high and CLK_REF may keep running. The power-down current adds the macro's current from a 50 us run to the synthesised counter's current from a run of its own with CLK_REF at 100 MHz. The kit's standard-cell netlists carry no junction areas, so the counter's junction leakage is left out.
+While PD is high the tail mirror, its pre-mirror, the bank's bias ladder and the buffer's self-bias are off, the reference diode is switched off at its source, so IBIAS draws under 1 nA, and CLK2G5 is parked low. The copies' gate line is held at VSS, so at release the tail rises to its running current without overshoot (peak over settled 1.0014 or less, system bench, extracted core). The counter's flip-flops are clocked from CLK_REF or PD, so the clock is parked high and CLK_REF may keep running. The power-down current adds the macro's current from a 50 us run to the synthesised counter's current from a run of its own with CLK_REF at 100 MHz. The kit's standard-cell netlists carry no junction areas, so the counter's junction leakage is left out.
 
 When PD falls, the tail bias settles within the 30 ns that the bench leaves before its 1 mV kick. The buffer's release leaves about 1.5 mV on the tank (system bench, ss, 85 C, extracted core), which decays before the bias is up, and the tank then grows from what remains, so the wake-up figure starts from less than 1 mV. The counter counts CLK_REF rising edges from the release and raises CLK_OK at the 16th. A release can only make a falling edge on the parked-high clock, so the count is the same in either phase of CLK_REF.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each row below is a case that failed the plan as first written, worked through by hand at the stated corner. The fix is part of the design, and the last column names the bench or test that covers it. A second reading of the revised plan gave the cases R2-1 to R2-4.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each row below is a case that failed the plan as first written, worked through by hand at the stated corner. The fix is part of the design, and the last column names the bench or test that covers it. A second reading of the revised plan gave the cases R2-1 to R2-4. A review of the drawn core, with Magic's resistance extraction and single-bench runs on copies, gave the R4 cases, and those settled in the core are listed last.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,53 @@ The first circuit met every binding row on the schematic. Its netlists and bench
      - moderate
      - The counter is still during the 50 us macro run, and its current is taken from a 300 ns run of its own with CLK_REF running. The two are added in one figure. The counter's netlist still slows the long run, which takes about 13.5 minutes.
      - powerdown_current row
+   * - R4-1
+     - Pair fingers of 12 um (pfet) and 6 um (nfet), each contacted at one end, gave 91 and 57 ohm of gate resistance a device in the RC extraction, in no netlist that CI simulates.
+     - serious
+     - Fingers of 4 um (pfet) and 3.75 um (nfet), contacted at both ends with two poly contacts at each end, in rows of one device each in the order ABBA, the gate buses strapped on met2 and met3. The layout script gives 1.49 ohm a pfet device and 3.14 ohm a nfet device, and writes them into design/vco_trunks.sp as a comment, because they lie inside the extracted core. Fingers of 2 um were drawn too, but they doubled the extracted devices and the benches' run time (doc/failures.rst).
+     - ``make rc``, RC extraction against the CI netlist (doc/crossings.rst). The margin there is still 10.7% lower at ss, 85 C and the frequency 1.07% lower at tt, both past their aims, and the difference stands in signoff/pending (vco_core_rc).
+   * - R4-2
+     - At ff, -40 C the bit-0 switch saw 2.099 V from gate to body at code 31, because all five code lines ran under the tankp trunk (66.7 against 13.0 fF) and rode the tank.
+     - serious
+     - Local code drivers inside the bank on a rail at 13/14 of VDD from the switch-node ladder (490 ohm units, 2.9 pF of MIM), their pfets in a well on the rail, with the code pins meeting only pfets on that rail. The gate lines run beside the bias lines, away from the trunks, and layout/coupling.py prints their coupling to TANKP and TANKN from the extraction.
+     - stress bench over every device (device_stress, junction_forward). The gate lines are no longer the worst nodes at ff, -40 C.
+   * - R4-3
+     - The pair drains were 1.98 to 2.21 ohm from the coil port in the RC extraction, while the trunk model assumed a landing at the core's centre that no trunk reached.
+     - serious
+     - The coil's leads land on two met5 spines, 19.2 um wide, over the pfet pair, 53.5 um above the trunks' centre line. The spines run down over both pairs and through the other net's trunk to the nfet pair, each row's drains are strapped on met4 under its spine, and the trunks leave the spines for both halves of the bank. design/vco_trunks.sp carries the spine and trunk resistance as the kit's met4 and met5 resistors and their partial inductance (51 pH a pair from himmel/coil's segment sums). The landing is 0.058 to 0.088 ohm from the pfet drains but 0.178 to 0.207 ohm from the nfet drains, over the 0.1 ohm aim (signoff/pending, vco_core_landing).
+     - core_margin (signoff/vco_core.toml), startup_margin, ``make rc``
+   * - R4-4
+     - The tail diode was a separate island with other finger widths, the pair rows had taps only at their ends, and nothing guarded the pair from the bank.
+     - moderate
+     - The gate diode's four fingers sit among the mirror's 58 at one finger width, placed symmetrically, with a dummy at each end. Rings of substrate taps surround each pair block and the tail block, so a ring lies between each pair and the bank, and a tap row runs the length of the band.
+     - LVS (signoff/vco_core.toml), bias_before_kick and the tail current printed by the system bench
+   * - R4-5
+     - The density and antenna decks had never run on the core, and chip fill could land inside the tank unequally.
+     - moderate
+     - Magic's antennacheck and the kit's density deck run once on the drawn core. The datasheet states a fill keep-out over the core and the coil.
+     - ``make layout-checks`` (doc/crossings.rst): no antenna violation, no density item
+   * - R4-6
+     - The IBIAS transmission gate dropped 0.605 V at ss, 1.62 V, -40 C and left the reference in triode, so IBIAS moved with VDD and the frequency with it (106.9 MHz/V).
+     - serious
+     - The reference diode and its copy are switched at their sources, so nothing sits in series with the pin, which runs at 0.75 to 0.79 V at ss (system bench).
+     - supply_pushing (stretch) at every corner
+   * - R4-8
+     - The divider's schematic at ff, -40 C put qb at 2.208 V and x at 2.185 and -0.271 V, from clock feedthrough on floating nodes, and no row read them.
+     - serious
+     - The stress bench reads every MOSFET of the netlist that is built (pair, tail, bank, buffer and divider, 666 devices), and a device it cannot read fails the row. The divider's clocked pfet is at VDD, b2 is precharged with y, and a weak keeper holds qb. The worst node at ff is still the divider's a1 at a clock edge.
+     - device_stress (still missed, signoff/pending), junction_forward
+   * - R4-18
+     - With the diode opened at its source the pin has no DC path in power-down, and at release every gate on the line started near VDD, so the tail overshot before the kick.
+     - serious
+     - The copies' gate line is cut from the pin by a low-threshold nfet and held at VSS in power-down. The bench's IBIAS source is a pfet mirror with its compliance. The system bench prints the peak tail current after release against its settled value (1.0013 at ss, -40 C and 85 C) and the pin's running voltage, and the power-down bench the pin's power-down voltage.
+     - system and powerdown benches, bias_before_kick
+   * - R4-20
+     - Leads and trunks carry 75 to 100 pH per 100 um, 4 to 5% of the coil, in no netlist.
+     - serious
+     - The coil's leads from the winding to the landing (115.5 um) are part of design/coil_geometry.toml, so the model counts them. With them the search picks one turn, 720 um across, at Q 11.88. The spine and trunk inductance is in design/vco_trunks.sp.
+     - code_in_band, startup_margin, coil_wheeler (the winding alone against modified Wheeler)
+   * - R4-21
+     - A code-driver rail from a weak ladder with large decoupling would settle with a 146 ns time constant.
+     - moderate
+     - The rail is the ladder's 13/14 tap, about 450 ohm with 2.9 pF, 1.3 ns.
+     - rail_before_kick (system bench): the rail within 1% of its final value before the kick at ss, -40 C, code 31

@@ -39,7 +39,12 @@ Attempts so far:
 2. Mid-supply bias at 0.43 VDD: 2.10 V, read while the bias was still settling.
 3. A ladder of 14 equal 1 kohm units holds the off nodes at 6/14 VDD and the on nodes at 1/14 VDD through nfet passes, settled within about 60 ns of release. On the schematic the off nodes then swing from -0.05 to 1.60 V, the on nodes sit at 0.07 to 0.17 V, and every drain, source and gate pair is at 1.88 V or less over 100 to 120 ns. The gate of an on switch still rides its code line about 45 mV above VDD, coupled from the tank through the switch gates into the bench's 1 kohm code driver, so gate to body reads about 2.02 V. On the extracted core it reads 2.10 V (stress bench, ff, -40 C), where the code lines also run under the tankp trunk.
 
-The row cannot be met with thin-oxide switches whose gates are driven to VDD. At ff the supply is 1.98 V, which equals the row's limit, so gate to body of an on switch starts at the limit and any ripple coupled onto its gate takes it over. A decoupling MIM on each code line would shrink the 45 to 120 mV of ripple but cannot remove it. A thick-oxide switch (nfet_g5v0d10v5, l = 0.5 um) is rated for the voltage, but an operating point of the two devices alone at ss, 1.62 V, 85 C, with 10 mV across them (a short deck run once, not kept as a bench), gives 582 ohm for 10 um against 108 ohm for the present nfet_01v8, so the same on resistance needs 5.4 times the width, and with it about 5.4 times the drain capacitance that each off slice leaves on the tank. That was not simulated in the bank. The row stays in signoff/pending with its best figure, 2.10 V (stress bench, extracted core).
+An earlier version of this note said that the row cannot be met with thin-oxide switches whose gates are driven to VDD. That was wrong. The 2.10 V came from the code lines, which all ran under the tankp trunk (66.7 fF to tankp against 13.0 fF to tankn in the extraction), so the tank's ripple rode on them. The stress bench also read only the code0 gate.
+
+4. The switch gates are driven by local code drivers inside the bank from a rail at 13/14 of VDD, tapped from the switch-node ladder and decoupled with 2.9 pF, and the gate lines run beside the bias lines, away from the trunks. The code lines now couple below the extraction's floor to either tank node, and the gate lines within 0.9% of each other (layout/coupling.py). The bank's logic runs from the rail, with its pfets in a well on the rail, and a code pin meets only a pfet on that rail. In the judged window (100 to 120 ns) the worst bank device reads 1.958 V and the worst switch 1.850 V (stress bench, ff, -40 C, extracted core). At the PD edges bank devices still reach up to 1.986 V for about 0.1 ns, because in power-down the devices on the pins hold exactly VDD and any coupled edge tips them over. That window is printed but not judged.
+5. The stress bench reads every MOSFET of the built netlist, 666 devices, and a device it cannot read fails the row. That showed the divider and the buffer over the limit (R4-8). The divider's clocked pfet moved to VDD, b2 is precharged with y, and qb has a weak keeper, which took the worst from 2.276 to 2.263 V. The worst nodes are now the divider's a1 at clock edges, the buffer's o2n (2.120 V), and the nfet pair's drain to body at 2.106 V, because the tank peaks 126 mV over VDD while a pfet drain is forward-biased (stress bench, ff, -40 C, extracted core, divider and buffer schematics). Keepers cannot remove a peak coupled at a clock edge, and the tank peak is set by the swing at ff.
+
+The row stays in signoff/pending with its best figure.
 
 Tank swing with the larger tail
 -------------------------------
@@ -106,7 +111,40 @@ Drawn divider at ss
 
 The first drawing of vco_div2 ran every net on met2 tracks across the block and put 5 to 13 fF of wire on each inner node, and at ss, -40 C its qb node stuck near the rails. The schematic with 4 fF added on x, y, qb and clk read a ratio of 1.994, so the wire load was the cause. The redrawn block (19.8 by 14.4 um) carries 2.9 to 7.0 fF a node and divides at every corner (signoff/vco_div2.toml). It is still slow at ss: clocked by the buffer at 2.8 GHz its CLKDIV duty cycle is 36.8% at -40 C and 16.5% at 85 C, against 47.0% and 49.8% for the schematic (divider bench at ss, extracted divider against its schematic, buffer schematic). The macro's rows therefore still use the divider's schematic, and the devices are to be resized before the drawn divider takes its place.
 
+The divider was redrawn with its stages at twice their widths, its first stage's clocked pfet at VDD, a precharge of b2 and a weak keeper on qb (22.3 by 19.5 um). Clocked at 2.8 GHz, its extracted CLKDIV duty is 37.2% at ss, -40 C and 42.7% at 85 C, against 43.3% and 50.1% for its schematic (divider bench, ss). It divides at every corner, but the macro's rows still use its schematic.
+
 Drawn buffer at ss
 ------------------
 
 A first drawing of vco_buffer (75.9 by 44.8 um, the two sides mirrored about the centre line with a shared met2 channel between the nfet and pfet rows) passed both DRC decks and LVS, but on its extraction CLK2G5 stopped toggling at ss, 1.62 V, 85 C. Probed at 36 to 40 ns in a bench of the buffer alone on its extraction, o2p swung only 0.47 to 1.43 V and o3p 0.02 to 0.69 V, with about 20 fF of wiring on each o2 node, 13 fF on o3p and 18 fF on o1. In the macro's bufstart bench at tt, on a copy of the configuration with the buffer's layout, the extracted buffer gave 84.2% duty at 85 C against 50.5% for the schematic. The second and third stages need local wiring in li and met1 beside their devices, or larger devices, before the buffer can be drawn. The drawing is not part of the project yet, and the macro's rows use the buffer's schematic.
+
+Coil leads and the Wheeler comparison
+-------------------------------------
+
+With the coil's leads counted from the winding to the core's landing (103.5 um at first: 93.5 um over the core and 10 um clear of it), the two-turn coil on met4 and met5 reached a Q of only 10.7 to 11.2 at 2.0 nH (himmel/coil evaluate, 23.5 to 30 um wide), because the close lead pair adds resistance and almost no inductance. The search keeps the highest Q up to the cap and then the smallest area within 1% of it, so it now chooses one turn, 23.87 um wide, 719 um across, Q 11.88 (make coil-update). With the landing of the 4 um pair the leads are 115.5 um and the coil 24.4 um wide and 720 um across, at the same Q. The coil_wheeler row read 10.13% on the first of these, over its 10% limit, because the segment sum included the 207 um of leads and modified Wheeler has no term for them. The command now compares the winding alone, with the leads stopped at the outer turn, which reads 6.86% and 6.58%.
+
+Vss jumper on the bias lines
+----------------------------
+
+After the pair was redrawn with guard rings the tail block sat 1 um lower, and the tail ring's bottom bar reached the bottom bias lines. The vss jumper at x = +-20 um dropped a met1 to met3 stack onto that bar, inside the bit-0 bias line, and LVS found bias0 shorted to vss (signoff/vco_core.toml, lvs). The jumper now meets the ring through the mirror's vss bus, which the ring's sides already reach.
+
+Core netlist against the resistance extraction
+----------------------------------------------
+
+The CI netlist of the drawn core must agree with Magic's resistance extraction within 5% in start-up margin (ss, 85 C, code 31) and 0.3% in small-signal frequency (tt, code 16). It does not yet.
+
+1. Pair fingers of 4 um contacted at both ends, drains strapped on met4 to met5 spines from a landing over the pfet pair (74f6ba0). Copies of the RC netlist with groups of resistors shorted (core bench, tt, code 16) put 13 to 23 MHz on the nfet gate lines and about 10 MHz on the pfet gates.
+2. Fingers of 2 um with the gate lines strapped on met2 and met3 (bf824a2): margin 2.44 against 2.68 at ss (-9.0%) and frequency -0.39% at tt (core bench, RC netlist against the CI netlist).
+3. The landing-to-drain path carried as a resistor at each tank port of the CI netlist: 0.70 ohm a side took the margin at ss from 2.89 to 2.23, far past the RC figure, because a port resistor carries the whole tank current and the drain contacts carry only the pair's. It was not kept.
+
+On ad61787 (2 um fingers) the margin is 2.562 against 2.889 (-11.3%) and the frequency at tt -0.43%, and on fb4c461 (4 um fingers) 2.792 against 3.127 (-10.7%) and -1.07% (make rc). The source contacts of both pairs cost about 0.17 of margin and the resistance inside the tank nets about 0.2 (doc/crossings.rst). The margin stays over its limit on both netlists. Closing the difference needs the per-device contact and gate resistance in the netlist that CI simulates, which a capacitance extraction does not give, or a core bench on the RC extraction, which takes about 100 s a run against 2 s. It stays open in signoff/pending (vco_core_rc).
+
+Landing to the nfet drains
+--------------------------
+
+The aim is under 0.1 ohm from the coil's landing to every pair drain. The layout script gives 0.058 to 0.088 ohm to the pfet rows and 0.178 to 0.207 ohm to the nfet rows (make layout, 4 um pair). The 19.2 um met5 spine from the landing over the pfet pair down to the nfet rows, about 110 um, is 0.16 ohm of that by itself. A spine twice as wide would leave no room for the trunks' via4 spans between the spines and the bank, so the landing would have to move between the two pairs, which lengthens the coil's leads over the core. This was not tried, and the item stands in signoff/pending (vco_core_landing).
+
+Pair fingers of 2 um
+--------------------
+
+The pair was first redrawn with 2 um fingers (144 a pfet device, 60 a nfet device), which gave 0.37 and 0.89 ohm of gate resistance a device. Magic extracts every finger as a device, so the core held 616 MOSFETs, and a margin run with its repeats for the core alone took 64 s of CPU (ss, -40 C, sample 2, re-run by itself from the folder of a .ci/run on ad61787) against 3 to 7 s for the earlier pair, while that .ci/run, stopped after its tuning runs, read 520 to 580 s a tuning run with about 10 runs sharing 8 cores. That puts the tuning bench over its 300 s and the margin bench's 400 samples over the spec check's whole budget. The pair is drawn with 4 um pfet and 3.75 um nfet fingers (72 and 32 a device), 1.49 and 3.14 ohm a device, the margin bench no longer repeats its runs with the trunks shortened, and one margin run takes 5 to 6 s (margin bench, ss, 2 samples).

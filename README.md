@@ -56,11 +56,11 @@ Every figure below is the worst over the corners, temperatures and samples that 
 | model frequency drop, code 15 to 16 (model_step_sign, project) | at least 0% | 0.51% | ss | model |
 | core margin at code 31 with the coil, signoff/vco_core.toml (core_margin) | at least 2.0 | 3.21 | ss | extracted core |
 
-The drawn core is 533.8 by 306.2 um (doc/vco_core.png). It passes the kit's KLayout deck and Magic's rules with no error, and netgen matches it to the schematic (`signoff run signoff/vco_core.toml`). The trunks are 18 um of met4 and met5 in parallel, and design/vco_trunks.sp, written by layout/vco_core.py, carries them as 50 um a side.
+The drawn core is 652.5 by 319.2 um (doc/vco_core.png). It passes the kit's KLayout deck and Magic's rules with no error, and netgen matches it to the schematic (`signoff run signoff/vco_core.toml`). The coil's leads land on two met5 spines over the pfet pair, and design/vco_trunks.sp, written by layout/vco_core.py, carries the spines and the trunks to the bank as the kit's met4 and met5 resistors with their partial inductance. The pair's fingers are 4 um (pfet) and 3.75 um (nfet), contacted at both ends. On Magic's resistance extraction the core's margin is 10.7% lower and its frequency up to 1.07% lower than on the netlist that CI simulates (`make rc`, doc/crossings.rst), against aims of 5% and 0.3%, and the landing is up to 0.207 ohm from the nfet drains against 0.1 ohm. Both stand in signoff/pending.
 
-The device stress row is missed because the gate of an on bank switch rides its code line above VDD (doc/failures.rst), and it stands in signoff/pending. Supply pushing, a stretch row that gates nothing, is missed at ss.
+The device stress row is missed (doc/failures.rst) and stands in signoff/pending. At ff, 1.98 V the supply equals the row's limit, so a node pushed past a rail fails it: the divider's inner nodes at clock edges, the buffer's second stage, and the tank, whose peak 126 mV over VDD puts the nfet pair's drains 2.11 V from their body. The bank's switches, drivers and rail stay under the limit in the judged window. Supply pushing, a stretch row, is met at every corner.
 
-The divider is also drawn (layout/vco_div2.py, 19.8 by 14.4 um) and passes DRC, LVS and its ratio row on its own (`signoff run signoff/vco_div2.toml`). Its extracted wiring slows CLKDIV at ss, so the macro's rows still simulate the divider's schematic (doc/failures.rst). The buffer is not drawn.
+The divider is also drawn (layout/vco_div2.py, 22.3 by 19.5 um) and passes DRC, LVS and its ratio row on its own (`signoff run signoff/vco_div2.toml`). Its extracted wiring slows CLKDIV at ss, so the macro's rows still simulate the divider's schematic (doc/failures.rst). The buffer is not drawn.
 
 The datasheet is doc/datasheet.rst, with its characteristics table and plots drawn from the same run by `make plots`.
 
@@ -69,7 +69,7 @@ The datasheet is doc/datasheet.rst, with its characteristics table and plots dra
 | fault | slip | caught by |
 |---|---|---|
 | pair_self_coupled | an nfet's coupling capacitor taken from its own drain, in schematic and layout | core_margin (signoff/vco_core.toml) |
-| layout_code_lines_reversed | slice gates on the code lines counted from the top | LVS (signoff/vco_core.toml) |
+| layout_code_lines_reversed | slice switch gates on the gate lines counted from the far end | LVS (signoff/vco_core.toml) |
 | bank_bias_to_ground | the slices' bias resistors tied to VSS, in schematic and layout | junction_forward |
 | bank_bits_crossed | the slices of bits 3 and 4 crossed, in schematic and layout | model_step_sign |
 | counter_sync_clear | the counter loses its asynchronous clear | logic_bench |
@@ -79,7 +79,7 @@ The datasheet is doc/datasheet.rst, with its characteristics table and plots dra
 | port | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| IBIAS | input | 100 uA reference current from the PLL bias, sunk into the tail mirror. A series switch blocks it in power-down, so the source may stay on. |
+| IBIAS | input | 100 uA reference current from the PLL bias, sunk into the reference diode. The pin runs at 0.71 to 0.80 V, so the source must hold 100 uA into 0.80 V. In power-down the pin sinks under 1 nA and rises to the source's supply, so the source may stay on. |
 | PD | input | power-down, active high, asynchronous. PD must be held high until VDD is within range, because the counter has no reset of its own. |
 | CODE[4:0] | input | bank code, static CMOS levels. Frequency falls as the code rises. |
 | CLK_REF | input | 100 MHz reference clock for the counter |
