@@ -117,7 +117,7 @@ The table below is generated from the sign-off run named in its first line (`sig
 
 .. include:: characteristics.rst
 
-The largest device voltage exceeds the 1.98 V limit at ff, 1.98 V and -40 C, because the gate of an on bank switch is driven to VDD and tank ripple lifts its code line above it. Supply pushing is a stretch figure and is missed at ss.
+The largest device voltage exceeds the 1.98 V limit at ff, 1.98 V and -40 C, where the supply equals the limit, so nodes that edges or the tank push past a rail fail it: the divider's inner nodes at clock edges, the buffer's second stage, and the nfet pair's drains, which the tank lifts over VDD. Supply pushing, a stretch figure, is 10.6 MHz/V or less at every corner.
 
 Frequency against code
 ----------------------
@@ -157,7 +157,7 @@ Limitations
 -----------
 
 - The largest device voltage at ff, 1.98 V and -40 C is over the 1.98 V limit, as described above (doc/failures.rst).
-- Supply pushing is over its 30 MHz/V stretch figure at ss.
+- On Magic's resistance extraction the core's start-up margin is about 11% lower and its frequency up to 1.1% lower than in the figures here, which use its capacitance extraction (doc/crossings.rst).
 - The buffer and the divider are simulated as schematics with estimated wire loads. Only the core is drawn and extracted in the macro's figures. The divider has a drawing of its own that passes DRC and LVS, but its extracted wiring slows CLKDIV at ss, so it is not used yet.
 - The coil is a lumped pi-model from the project's own inductor code. It is not drawn, and no field solver was run on it.
 - Phase noise is an estimate that leaves out the noise of a clocked circuit, which ngspice cannot simulate.

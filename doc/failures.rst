@@ -42,7 +42,7 @@ Attempts so far:
 An earlier version of this note said that the row cannot be met with thin-oxide switches whose gates are driven to VDD. That was wrong. The 2.10 V came from the code lines, which all ran under the tankp trunk (66.7 fF to tankp against 13.0 fF to tankn in the extraction), so the tank's ripple rode on them. The stress bench also read only the code0 gate.
 
 4. The switch gates are driven by local code drivers inside the bank from a rail at 13/14 of VDD, tapped from the switch-node ladder and decoupled with 2.9 pF, and the gate lines run beside the bias lines, away from the trunks. The code lines now couple below the extraction's floor to either tank node, and the gate lines within 0.9% of each other (layout/coupling.py). The bank's logic runs from the rail, with its pfets in a well on the rail, and a code pin meets only a pfet on that rail. In the judged window (100 to 120 ns) the worst bank device reads 1.958 V and the worst switch 1.850 V (stress bench, ff, -40 C, extracted core). At the PD edges bank devices still reach up to 1.986 V for about 0.1 ns, because in power-down the devices on the pins hold exactly VDD and any coupled edge tips them over. That window is printed but not judged.
-5. The stress bench reads every MOSFET of the built netlist, 666 devices, and a device it cannot read fails the row. That showed the divider and the buffer over the limit (R4-8). The divider's clocked pfet moved to VDD, b2 is precharged with y, and qb has a weak keeper, which took the worst from 2.276 to 2.263 V. The worst nodes are now the divider's a1 at clock edges, the buffer's o2n (2.120 V), and the nfet pair's drain to body at 2.106 V, because the tank peaks 126 mV over VDD while a pfet drain is forward-biased (stress bench, ff, -40 C, extracted core, divider and buffer schematics). Keepers cannot remove a peak coupled at a clock edge, and the tank peak is set by the swing at ff.
+5. The stress bench reads every MOSFET of the built netlist, 666 devices, and a device it cannot read fails the row. That showed the divider and the buffer over the limit (R4-8). The divider's clocked pfet moved to VDD, b2 is precharged with y, and qb has a weak keeper, which took the worst from 2.276 to 2.263 V. The worst nodes are now the divider's a1 at clock edges, the buffer's o2n (2.120 V), and the nfet pair's drain to body at 2.117 V, because the tank peaks over VDD while a pfet drain is forward-biased (stress bench, ff, -40 C, extracted core, divider and buffer schematics, in the .ci/run of fb4c461). Keepers cannot remove a peak coupled at a clock edge, and the tank peak is set by the swing at ff.
 
 The row stays in signoff/pending with its best figure.
 
@@ -148,3 +148,8 @@ Pair fingers of 2 um
 --------------------
 
 The pair was first redrawn with 2 um fingers (144 a pfet device, 60 a nfet device), which gave 0.37 and 0.89 ohm of gate resistance a device. Magic extracts every finger as a device, so the core held 616 MOSFETs, and a margin run with its repeats for the core alone took 64 s of CPU (ss, -40 C, sample 2, re-run by itself from the folder of a .ci/run on ad61787) against 3 to 7 s for the earlier pair, while that .ci/run, stopped after its tuning runs, read 520 to 580 s a tuning run with about 10 runs sharing 8 cores. That puts the tuning bench over its 300 s and the margin bench's 400 samples over the spec check's whole budget. The pair is drawn with 4 um pfet and 3.75 um nfet fingers (72 and 32 a device), 1.49 and 3.14 ohm a device, the margin bench no longer repeats its runs with the trunks shortened, and one margin run takes 5 to 6 s (margin bench, ss, 2 samples).
+
+Bench time of the redrawn core
+------------------------------
+
+With the 4 um pair and the bank's drivers the core's extraction holds 439 MOSFETs, of which 208 are pair fingers, against 88 pair fingers before. In the .ci/run of fb4c461 the tuning runs took 381 to 618 s and the system runs 474 to 632 s, against 190 to 280 s and 210 to 275 s on cc40b11, and the spec check's runs summed to about 19,900 s against the 9,000 s budget, with one more simulation sharing the machine for most of the run. The same run failed phase_noise at tt, 85 C, where the model's amplitude moved 1.6% on its third rerun (1.588 V run, 1.613 V found) against a 1% tolerance. The model now allows 5 reruns, and the bench time is not solved yet.
