@@ -22,7 +22,7 @@ CODE_TOLERANCE = 1e-7
 
 # reruns at the root until a run's own root lies this close to its amplitude
 AMPLITUDE_TOLERANCE = 0.01
-REFINEMENTS = 3
+REFINEMENTS = 5
 
 
 @dataclass(frozen=True)

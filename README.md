@@ -20,7 +20,7 @@ himmel-tank is a 2.5 GHz LC oscillator hard macro on SKY130 for the transmit PLL
 
 ## Results
 
-Every figure below is the worst over the corners, temperatures and samples that its row names, from one run of .ci/run (`signoff run signoff/himmel_tank.toml`) on a clean clone of commit fb4c461 on 2026-12-25. That run failed: phase_noise gave no value at tt, 85 C, where the model's describing-function amplitude did not settle within its 3 reruns (1.588 V run, 1.613 V found), and the spec check took 2504 s, far over its budget (Bench times). The reruns are now 5; a model run at tt, 85 C on the next commit is the only check of that so far. The core (pair, tail and bank) is drawn, and every transistor figure uses its Magic extraction (capacitance) with the generated wiring netlist of its spines and trunks. The buffer and divider are still schematics with estimated wire loads, and model figures are the Python model's, built from simulations of the same netlists at each corner.
+Every figure below is the worst over the corners, temperatures and samples that its row names, from one run of .ci/run (`signoff run signoff/himmel_tank.toml`) on a clean clone of commit fb4c461 on 2026-12-25. That run failed: phase_noise gave no value at tt, 85 C, where the model's describing-function amplitude did not settle within its 3 reruns (1.588 V run, 1.613 V found), and the spec check took 2504 s, far over its budget (Bench times). The reruns are now 5, and with them the model bench at tt, 85 C settles and gives -122.2 dBc/Hz (`signoff sim signoff/himmel_tank.toml model --corner tt --at temp=85`); the whole of .ci/run has not been run again. The core (pair, tail and bank) is drawn, and every transistor figure uses its Magic extraction (capacitance) with the generated wiring netlist of its spines and trunks. The buffer and divider are still schematics with estimated wire loads, and model figures are the Python model's, built from simulations of the same netlists at each corner.
 
 | row | limit | figure | worst at | view |
 |---|---|---|---|---|
