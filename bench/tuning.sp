@@ -14,6 +14,7 @@ xrpd pd_src pd 0 sky130_fd_pr__res_high_po w=1.41 l=2 $ about 700 ohm, a logic d
 xdut vdd 0 ibias pd code0 code1 code2 code3 code4 clk2g5 clkdiv tankp tankn himmel_tank
 xkick tankp tankn 0 bench_kick
 xcdiv clkdiv 0 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ about 30 fF, the divider's load
+cclk2g5 clk2g5 0 20f $ the stated CLK2G5 load, the same at every corner
 
 .control
 set num_threads=1

@@ -55,7 +55,7 @@ Ports
      - 100 MHz reference clock for the wake-up counter. It may keep running in power-down.
    * - CLK2G5
      - output
-     - buffered tank clock, CMOS, parked low in power-down
+     - buffered tank clock, CMOS, parked low in power-down. It drives at most 20 fF.
    * - CLKDIV
      - output
      - divided clock, 1.25 GHz at code 16 and typical conditions, CMOS
@@ -107,6 +107,11 @@ Operating conditions
      - 26
      -
      - fF
+   * - CLK2G5 load
+     -
+     -
+     - 20
+     - fF
 
 The process corners are tt at 1.8 V and 27 C, ss at 1.62 V and ff at 1.98 V, each at -40 and 85 C where a characteristic is specified at both ends. Resistors and capacitors follow the devices (high at ss, low at ff), and the coil's model follows the back end.
 
@@ -151,7 +156,7 @@ Phase noise
 .. image:: phase_noise.png
    :width: 480
 
-Phase noise is an estimate from the Leeson expression with the tank's noise factor, Q and amplitude taken from .noise and small-signal runs of the transistors at each corner. It leaves out tail noise converted around twice the oscillation frequency and flicker noise up-conversion, so the real figure will be somewhat worse than the estimate.
+Phase noise is an estimate from the Leeson expression with the tank's noise factor, Q and amplitude taken from .noise and small-signal runs of the transistors at each corner. It leaves out the low-frequency noise of the tail current and of VBN, which reaches the frequency through the oscillator's sensitivity to its bias, tail noise converted around twice the oscillation frequency and flicker noise up-conversion. These paths can dominate at 1 MHz, so the estimate is no bound on the real phase noise.
 
 Limitations
 -----------
@@ -160,7 +165,7 @@ Limitations
 - On Magic's resistance extraction the core's start-up margin is about 11% lower and its frequency up to 1.1% lower than in the figures here, which use its capacitance extraction (doc/crossings.rst).
 - The buffer and the divider are simulated as schematics with estimated wire loads. Only the core is drawn and extracted in the macro's figures. The divider has a drawing of its own that passes DRC and LVS, but its extracted wiring slows CLKDIV at ss, so it is not used yet.
 - The coil is a lumped pi-model from the project's own inductor code. It is not drawn, and no field solver was run on it.
-- Phase noise is an estimate that leaves out the noise of a clocked circuit, which ngspice cannot simulate.
+- Phase noise is an estimate that leaves out the noise of a clocked circuit, which ngspice cannot simulate, and the conversion of low-frequency bias noise into frequency, so it is no bound on the real figure.
 - The kit's standard-cell netlists carry no junction areas, so the counter's share of the power-down current leaves out junction leakage.
 - A release within about 0.4 ns after a CLK_REF rising edge puts CLK_OK just past 160 ns from the release, although it still rises at the 16th edge.
 - A release within a gate delay before a CLK_REF rising edge can leave a short low pulse on the gated clock. Only the synchroniser's first stage, whose reset is removed in the same window, can see it.

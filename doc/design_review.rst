@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each row below is a case that failed the plan as first written, worked through by hand at the stated corner. The fix is part of the design, and the last column names the bench or test that covers it. A second reading of the revised plan gave the cases R2-1 to R2-4. A review of the drawn core, with Magic's resistance extraction and single-bench runs on copies, gave the R4 cases, and those settled in the core are listed last.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each row below is a case that failed the plan as first written, worked through by hand at the stated corner. The fix is part of the design, and the last column names the bench or test that covers it. A second reading of the revised plan gave the cases R2-1 to R2-4. A review of the drawn core, with Magic's resistance extraction and single-bench runs on copies, gave the R4 cases, and those settled in the core are listed last. A reading of the datasheet against the macro's loads gave R5-1.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +222,8 @@ The first circuit met every binding row on the schematic. Its netlists and bench
      - moderate
      - The rail is the ladder's 13/14 tap, about 450 ohm with 2.9 pF, 1.3 ns.
      - rail_before_kick (system bench): the rail within 1% of its final value before the kick at ss, -40 C, code 31
+   * - R5-1
+     - No CLK2G5 load was stated. At ff, 1.62 V, -40 C the duty is 46.8% at 20 fF and 45.0% at 50 fF (steady bench to 150 ns, extracted core).
+     - moderate
+     - 20 fF at most is stated, and carried in the benches.
+     - duty_cycle

@@ -36,7 +36,8 @@ OFFSET = 1e6
 SWEEP = {"points": 321, "fstart": "1.8e9", "fstop": "3.4e9"}
 
 NOTE = ("note: pn_1mhz_dbc and noise_factor are Leeson estimates from .noise at the operating point; "
-        "they leave out tail noise converted around 2 f0 and flicker up-conversion, "
+        "they leave out low-frequency tail and VBN noise converted into frequency through the bias, "
+        "tail noise converted around 2 f0 and flicker up-conversion, "
         "and take the pair's noise at its bias rather than averaged over the cycle")
 
 # drive: settle, then Fourier over whole periods
@@ -229,7 +230,8 @@ def main(argv=None):
         prog="python3 -m himmel.model",
         description="Run the oscillator model at one corner. The decks include SIGNOFF_HEADER and "
                     "SIGNOFF_NETLIST and run in SIGNOFF_DIR. pn_1mhz_dbc and noise_factor are Leeson estimates "
-                    "without tail noise converted around 2 f0 and flicker up-conversion.")
+                    "without low-frequency bias noise converted into frequency, tail noise converted around 2 f0 "
+                    "and flicker up-conversion.")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (SIGNOFF_DIR)")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
                         help="models, temperature and corner parameters (SIGNOFF_HEADER)")

@@ -86,7 +86,7 @@ The datasheet is doc/datasheet.rst, with its characteristics table and plots dra
 | PD | input | power-down, active high, asynchronous. PD must be held high until VDD is within range, because the counter has no reset of its own. |
 | CODE[4:0] | input | bank code, static CMOS levels. Frequency falls as the code rises. |
 | CLK_REF | input | 100 MHz reference clock for the counter |
-| CLK2G5 | output | buffered tank clock, CMOS, parked low in power-down |
+| CLK2G5 | output | buffered tank clock, CMOS, parked low in power-down. It drives at most 20 fF. |
 | CLKDIV | output | divided clock, 1.25 GHz, CMOS |
 | CLK_OK | output | high from the 16th CLK_REF edge after the release of PD, synchroniser included. It falls at once when PD rises, and is valid only after the first release. |
 | TANKP, TANKN | analog | tank nodes, for test only |
