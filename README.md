@@ -20,17 +20,17 @@ himmel-tank is a 2.5 GHz LC oscillator hard macro on SKY130 for the transmit PLL
 
 ## Results
 
-Every figure below is the worst over the corners, temperatures and samples that its row names, from one run of .ci/run (`signoff run signoff/himmel_tank.toml`) on a clean clone of commit fb4c461 on 2026-12-25. That run failed: phase_noise gave no value at tt, 85 C, where the model's describing-function amplitude did not settle within its 3 reruns (1.588 V run, 1.613 V found), and the spec check took 2504 s, far over its budget (Bench times). The reruns are now 5, and with them the model bench at tt, 85 C settles and gives -122.2 dBc/Hz (`signoff sim signoff/himmel_tank.toml model --corner tt --at temp=85`); the whole of .ci/run has not been run again. The core (pair, tail and bank) is drawn, and every transistor figure uses its Magic extraction (capacitance) with the generated wiring netlist of its spines and trunks. The buffer and divider are still schematics with estimated wire loads, and model figures are the Python model's, built from simulations of the same netlists at each corner.
+Every figure below is the worst over the corners, temperatures and samples that its row names, from one run of .ci/run on a clean clone of commit 3bf99d6 on 2026-12-25, with ../shared beside it and an empty HOME. That run passed in 3323 s. signoff/himmel_tank.toml ended SIGNOFF OPEN, with device_stress its only failing item and on the pending list, and signoff/vco_core.toml and signoff/vco_div2.toml ended SIGNOFF PASS. The core (pair, tail and bank) is drawn, and every transistor figure uses its Magic extraction (capacitance) with the generated wiring netlist of its spines and trunks. The buffer and divider are still schematics with estimated wire loads, and model figures are the Python model's, built from simulations of the same netlists at each corner. The steady, system and tuning benches load CLK2G5 with 20 fF, its stated limit.
 
 | row | limit | figure | worst at | view |
 |---|---|---|---|---|
 | start-up margin, 200 samples, ss, -40 and 85 C (startup_margin) | at least 2.0 | 2.97 | ss, 85 C | extracted core |
-| bank code error nearest 2.5 GHz (code_in_band) | at most 0.5% | 0.28% | ss, -40 C | extracted core |
+| bank code error nearest 2.5 GHz (code_in_band) | at most 0.5% | 0.30% | ss, -40 C | extracted core |
 | wake-up from PD release (wakeup) | at most 100 ns | 25.9 ns | ss, 85 C | extracted core |
 | power-down current, VDD and IBIAS, counter on kit cells with CLK_REF running (powerdown_current) | at most 1 uA | 0.036 uA | ff, 85 C | extracted core, counter from its synthesised netlist |
-| supply current running (supply_current) | at most 8 mA | 7.11 mA | tt | extracted core |
-| CLK2G5 duty cycle (duty_cycle) | 45 to 55% | 50.3 to 51.7% | ff | extracted core, schematic buffer |
-| phase noise at 1 MHz (phase_noise) | at most -110 dBc/Hz | not measured at tt, 85 C (see above) | | model |
+| supply current running (supply_current) | at most 8 mA | 7.20 mA | tt | extracted core |
+| CLK2G5 duty cycle (duty_cycle) | 45 to 55% | 48.5 to 51.8% | ss and ff | extracted core, schematic buffer |
+| phase noise at 1 MHz (phase_noise) | at most -110 dBc/Hz | -121.5 dBc/Hz | ss, 85 C | model |
 | model against settled transistors, frequency (model_frequency) | at most 1% | 0.30% | ss | model and extracted core |
 | CLKDIV at the nominal code 16 (function_typical) | 1243.75 to 1256.25 MHz | 1250.5 MHz | tt | extracted core |
 | tank over divided frequency (function_corners) | 1.99 to 2.01 | 2.000 | every point | extracted core |
@@ -42,7 +42,7 @@ Every figure below is the worst over the corners, temperatures and samples that 
 | unknown outputs after reset, Icarus (logic_reset) | 0 | 0 |  | logic |
 | routed counter, setup and hold slack, 5% derate (flow_*) | at least 0 ns | setup 5.81 / 7.13 ns, hold 0.627 / 0.155 ns | slow, max RC / fast, min RC | routed netlist |
 | routed counter, DRC and antenna violations (flow_violations) | 0 | 0 |  | routed layout |
-| phase noise, stretch (phase_noise_stretch) | at most -115 dBc/Hz | not measured at tt, 85 C | | model |
+| phase noise, stretch (phase_noise_stretch) | at most -115 dBc/Hz | -121.5 dBc/Hz | ss, 85 C | model |
 | supply pushing, stretch (supply_pushing) | at most 30 MHz/V | 10.6 MHz/V | tt | extracted core |
 | CLK_OK after release in either clock phase and near edges, d_cosim (counter_clk_ok, project) | 150 to 160 ns | 159.6 ns | ss | logic with kit devices |
 | CLK_OK fall after a 5 ns PD pulse (counter_pd_clear, project) | at most 2 ns | 0.084 ns | ss | logic with kit devices |
@@ -52,16 +52,16 @@ Every figure below is the worst over the corners, temperatures and samples that 
 | most forward junction, codes 0, 31 and 30 (junction_forward, project) | at most 0.3 V | 0.227 V | ff, -40 C | extracted core, schematic buffer and divider |
 | tail mirror gate settled before the kick (bias_before_kick, project) | at most 30 ns | 16.9 ns | ss, -40 C | extracted core |
 | code driver rail settled before the kick, code 16 (rail_before_kick, project) | at most 1% | 0.17% | ss, -40 C | extracted core |
-| CLK2G5 duty over 12 mismatch samples, tt and ss (duty_matching, project) | 45 to 55% | 48.4 to 52.5% | ss | extracted core, schematic buffer |
+| CLK2G5 duty over 12 mismatch samples, tt and ss (duty_matching, project) | 45 to 55% | 46.7 to 51.4% | ss | extracted core, schematic buffer |
 | code 15 to 16 frequency drop, 30 samples, ss and ff (bank_step_sign, project) | at least 0% | 0.52 to 0.61% | ff | extracted core |
 | model frequency drop, code 15 to 16 (model_step_sign, project) | at least 0% | 0.54% | ss | model |
 | core margin at code 31 with the coil, signoff/vco_core.toml (core_margin) | at least 2.0 | 3.13 | ss | extracted core |
 
-The planted faults and signoff/vco_core.toml and signoff/vco_div2.toml did not run in that .ci/run, because it stopped at the failed spec check. signoff/vco_core.toml passed DRC, LVS, its row and both of its faults on its own (`signoff run signoff/vco_core.toml` on ad61787, and its faults again on fb4c461).
+In the same run the three planted faults of signoff/himmel_tank.toml were caught, and signoff/vco_core.toml passed DRC, LVS, its row and both of its faults.
 
 The drawn core is 652.5 by 319.2 um (doc/vco_core.png). It passes the kit's KLayout deck and Magic's rules with no error, and netgen matches it to the schematic (`signoff run signoff/vco_core.toml`). The coil's leads land on two met5 spines over the pfet pair, and design/vco_trunks.sp, written by layout/vco_core.py, carries the spines and the trunks to the bank as the kit's met4 and met5 resistors with their partial inductance. The pair's fingers are 4 um (pfet) and 3.75 um (nfet), contacted at both ends. On Magic's resistance extraction the core's margin is 10.7% lower and its frequency up to 1.07% lower than on the netlist that CI simulates (`make rc`, doc/crossings.rst), against aims of 5% and 0.3%, and the landing is up to 0.207 ohm from the nfet drains against 0.1 ohm. Both stand in signoff/pending.
 
-The device stress row is missed (doc/failures.rst) and stands in signoff/pending. At ff, 1.98 V the supply equals the row's limit, so a node pushed past a rail fails it: the divider's inner nodes at clock edges, the buffer's second stage, and the tank, whose peak over VDD puts the nfet pair's drains 2.117 V from their body (.ci/run of fb4c461). The bank's switches, drivers and rail stay under the limit in the judged window. Supply pushing, a stretch row, is met at every corner.
+The device stress row is missed (doc/failures.rst) and stands in signoff/pending. At ff, 1.98 V the supply equals the row's limit, so a node pushed past a rail fails it: the divider's inner nodes at clock edges, the buffer's second stage, and the tank, whose peak over VDD puts the nfet pair's drains 2.117 V from their body (.ci/run of 3bf99d6). The bank's switches, drivers and rail stay under the limit in the judged window. Supply pushing, a stretch row, is met at every corner.
 
 The divider is also drawn (layout/vco_div2.py, 22.3 by 19.5 um) and passes DRC, LVS and its ratio row on its own (`signoff run signoff/vco_div2.toml`). Its extracted wiring slows CLKDIV at ss, so the macro's rows still simulate the divider's schematic (doc/failures.rst). The buffer is not drawn.
 
@@ -110,21 +110,21 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 
 ## Bench times
 
-One run of each bench, read from the file times of the .ci/run of fb4c461 above (eight runs at a time on an 8-core machine, with one more simulation of another job running beside it for most of the run).
+One run of each bench, read from the file times of the .ci/run of 3bf99d6 above (eight runs at a time on an idle 8-core machine).
 
 | bench | one run | runs in a sign-off | sum |
 |---|---|---|---|
-| margin | 4 to 14 s | 400 mismatch samples | 2790 s |
-| tuning | 381 to 618 s | 6 | 3015 s |
-| system | 474 to 632 s | 7 | 3723 s |
-| model | 174 to 648 s | 9 | 4510 s |
-| steady | 109 to 158 s | 3, and 24 samples for duty_matching | 3513 s |
-| step | 3 to 6 s | 60 samples | 237 s |
-| powerdown | 1005 s | 1 | 1005 s |
-| stress | 348 s | 1 | 348 s |
-| pushing | 125 to 153 s | 3 | 424 s |
-| bufstart, bufquiet, divider, bufloop | 18, 9, 6 and 1 s | 6, 6, 6, 3 | 196 s |
-| coil, coilgeom, counter, rtl | under 20 s | 1 to 3 | 61 s |
-| flow (the counter through ORFS, 2 cores) | 55 s | 1 | 55 s |
+| margin | 4 to 9 s | 400 mismatch samples | 2176 s |
+| tuning | 316 to 560 s | 6 | 2646 s |
+| system | 453 to 624 s | 7 | 3719 s |
+| model | 416 to 637 s | 9 | 4870 s |
+| steady | 116 to 167 s | 3, and 24 samples for duty_matching | 3719 s |
+| step | 3 to 7 s | 60 samples | 253 s |
+| powerdown | 1110 s | 1 | 1110 s |
+| stress | 338 s | 1 | 338 s |
+| pushing | 121 to 151 s | 3 | 413 s |
+| bufstart, bufquiet, divider, bufloop | 19, 9, 5 and 1 s | 6, 6, 6, 3 | 196 s |
+| coil, coilgeom, counter, rtl | under 21 s | 1 to 3 | 62 s |
+| flow (the counter through ORFS, 2 cores) | 56 s | 1 | 56 s |
 
-The runs sum to about 19,900 s, against the 9,000 s budget, and the tuning, system, model, powerdown and stress runs are each over 300 s. The spec check took 2504 s. The redrawn core holds 439 MOSFETs in its extraction, against 300 or fewer before (88 of them in the pair, against 208 now), and each transient bench runs about twice as long as with the earlier core (doc/failures.rst). The earlier run on a clean clone of cc40b11 took 1344 s for the spec check and 1648 s for the whole of .ci/run.
+The runs sum to about 19,600 s, against the 9,000 s budget, and the tuning, system, model, powerdown and stress runs are each over 300 s. The spec check took 2471 s, and the whole of .ci/run 3323 s, against 25 minutes. The redrawn core holds 439 MOSFETs in its extraction, against 300 or fewer before (88 of them in the pair, against 208 now), and each transient bench runs about twice as long as with the earlier core (doc/failures.rst). The earlier run on a clean clone of cc40b11 took 1344 s for the spec check and 1648 s for the whole of .ci/run.
