@@ -65,7 +65,7 @@ The device stress row is missed (doc/failures.rst) and stands in signoff/pending
 
 The divider is also drawn (layout/vco_div2.py, 22.3 by 19.5 um) and passes DRC, LVS and its ratio row on its own (`signoff run signoff/vco_div2.toml`). Its extracted wiring slows CLKDIV at ss, so the macro's rows still simulate the divider's schematic (doc/failures.rst). The buffer is not drawn.
 
-The datasheet is doc/datasheet.rst, with its characteristics table and plots drawn from the same run by `make plots`.
+The datasheet is doc/datasheet.rst, with its characteristics table and plots drawn from the same run by doc/characteristics.py and doc/plots.py (`make plots RUN=folder`, here with each script's --label naming the run).
 
 ## Planted faults
 
